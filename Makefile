@@ -19,8 +19,9 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; cat build/spice/$*.log; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
+# the main job: FAST and ECO access and energy at tt (access_*, energy_*, swing_* rows)
 read: netlists
-	$(PYTHON) benches/read_report.py
+	signoff sim signoff/mimsa.toml read --corner tt
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

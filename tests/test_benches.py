@@ -12,15 +12,23 @@ VDD = 1.2
 PERIOD, HIGH = 9e-9, 6e-9
 
 
-def slice_wave(values, access, answers=None, current=None, swing=(0.1, 0.05), extra=()):
-    """Clock cycles from 2 ns on; each reads values[k] and answers answers[k] after access[k]."""
+def slice_wave(values, access, answers=None, current=None, swing=(0.1, 0.05), extra=(), xfer_at=0.5e-9):
+    """Clock cycles from 2 ns on; each reads values[k] and answers answers[k] after access[k].
+
+    In each cycle the wordline is up from 0.3 to 0.6 ns, XFER from xfer_at to 0.9 ns, SAE from 1.0 ns to
+    CLK fall, and RST is low from 0.05 ns to 0.15 ns after CLK fall."""
     answers = values if answers is None else answers
     time = np.arange(0, 2e-9 + len(values) * PERIOD, 10e-12)
-    clock, q, qb, expq = (np.zeros_like(time) for _ in range(4))
+    clock, q, qb, expq, wl, xfer, sae = (np.zeros_like(time) for _ in range(7))
+    rst = np.full_like(time, VDD)
     bl, blb = np.full_like(time, VDD), np.full_like(time, VDD)
     for index, (value, answer, delay) in enumerate(zip(values, answers, access)):
         rise = 2e-9 + index * PERIOD
         clock += waves.pulse(time, rise - 25e-12, rise + HIGH - 25e-12, 0, VDD)
+        wl += waves.pulse(time, rise + 0.3e-9, rise + 0.6e-9, 0, VDD)
+        xfer += waves.pulse(time, rise + xfer_at, rise + 0.9e-9, 0, VDD)
+        sae += waves.pulse(time, rise + 1.0e-9, rise + HIGH, 0, VDD)
+        rst -= waves.pulse(time, rise + 0.05e-9, rise + HIGH + 0.15e-9, 0, VDD)
         expq += waves.pulse(time, rise - 1e-9, rise + PERIOD - 1e-9, 0, VDD * value)
         if answer is not None:
             out = q if answer else qb
@@ -29,16 +37,18 @@ def slice_wave(values, access, answers=None, current=None, swing=(0.1, 0.05), ex
         cell -= waves.pulse(time, rise + 0.5e-9, rise + HIGH + 0.3e-9, 0, swing[0], edge=1e-9)
         other -= waves.pulse(time, rise + 0.5e-9, rise + HIGH + 0.3e-9, 0, swing[1], edge=1e-9)
     columns = {"time": time, "v(clk)": clock, "v(q)": q, "v(qb)": qb, "v(xs.bl0)": bl, "v(xs.blb0)": blb,
-               "v(expq)": expq, "i(vdd)": np.zeros_like(time) if current is None else current(time)}
+               "v(expq)": expq, "i(vdd)": np.zeros_like(time) if current is None else current(time),
+               "v(xs.xfer)": xfer, "v(xs.sae)": sae, "v(xs.rst)": rst, "v(wl0)": wl, "v(wl1)": np.zeros_like(time),
+               "v(xs.xcore.sn)": np.full_like(time, 0.30), "v(xs.xcore.snb)": np.full_like(time, 0.36)}
     columns.update({name: function(time) for name, function in extra})
     return columns
 
 
 def test_read_mode_takes_the_worst_access_in_either_order(tmp_path):
-    for access, worst in (((1.0e-9, 1.5e-9, 1.2e-9, 1.1e-9), 1.5e-9), ((1.5e-9, 1.0e-9, 1.1e-9, 1.3e-9), 1.5e-9)):
+    for access, worst in (((1.2e-9, 1.7e-9, 1.4e-9, 1.3e-9), 1.7e-9), ((1.7e-9, 1.2e-9, 1.3e-9, 1.5e-9), 1.7e-9)):
         waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], access))
         result = read.mode(tmp_path / "w.txt", VDD)
-        assert result[0] == pytest.approx(worst, abs=20e-12)
+        assert result["t"] == pytest.approx(worst * 1e9, abs=0.02)
 
 
 def test_read_mode_energy_is_a_whole_period_after_a_read(tmp_path):
@@ -46,21 +56,34 @@ def test_read_mode_energy_is_a_whole_period_after_a_read(tmp_path):
         # 1 mA for 1 ns in the second cycle, 2 mA in the third: 1.2 pJ and 2.4 pJ
         second = 2e-9 + PERIOD
         return -1e-3 * ((time > second + 1e-9) & (time < second + 2e-9)) - 2e-3 * ((time > second + PERIOD + 1e-9) & (time < second + PERIOD + 2e-9))
-    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1e-9] * 4, current=current))
-    assert read.mode(tmp_path / "w.txt", VDD)[1] == pytest.approx(2.4e-12, rel=0.02)
+    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, current=current))
+    assert read.mode(tmp_path / "w.txt", VDD)["e"] == pytest.approx(2.4, rel=0.02)
 
 
 def test_read_mode_swing_is_the_lower_line_at_clock_fall(tmp_path):
-    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1e-9] * 4, swing=(0.12, 0.07)))
-    assert read.mode(tmp_path / "w.txt", VDD)[2] == pytest.approx(0.12, abs=2e-3)
+    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, swing=(0.12, 0.07)))
+    assert read.mode(tmp_path / "w.txt", VDD)["swing"] == pytest.approx(120, abs=2)
+
+
+def test_read_mode_reports_and_enforces_the_sequence(tmp_path):
+    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4))
+    result = read.mode(tmp_path / "w.txt", VDD)
+    assert result["xfer_wl"] == pytest.approx(200, abs=5)
+    assert result["sae_xfer"] == pytest.approx(100, abs=5)
+    assert result["rst_sae"] == pytest.approx(150, abs=5)
+    assert result["sn_cm"] == pytest.approx(330, abs=1)
+    waves.write(tmp_path / "early.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, xfer_at=0.2e-9))
+    assert read.mode(tmp_path / "early.txt", VDD) is None
+    waves.write(tmp_path / "before.txt", slice_wave([1, 0, 1, 0], [0.8e-9] * 4))
+    assert read.mode(tmp_path / "before.txt", VDD) is None
 
 
 def test_read_mode_fails_on_a_wrong_or_missing_read(tmp_path):
-    waves.write(tmp_path / "wrong.txt", slice_wave([1, 0, 1, 0], [1e-9] * 4, answers=[1, 0, 0, 0]))
+    waves.write(tmp_path / "wrong.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, answers=[1, 0, 0, 0]))
     assert read.mode(tmp_path / "wrong.txt", VDD) is None
-    waves.write(tmp_path / "none.txt", slice_wave([1, 0, 1, 0], [1e-9] * 4, answers=[1, None, 1, 0]))
+    waves.write(tmp_path / "none.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, answers=[1, None, 1, 0]))
     assert read.mode(tmp_path / "none.txt", VDD) is None
-    waves.write(tmp_path / "short.txt", slice_wave([1, 0, 1], [1e-9] * 3))
+    waves.write(tmp_path / "short.txt", slice_wave([1, 0, 1], [1.5e-9] * 3))
     with pytest.raises(measure.MeasureError):
         read.mode(tmp_path / "short.txt", VDD)
 
