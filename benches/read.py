@@ -13,12 +13,13 @@ import numpy as np
 import measure
 
 NAMES = ["v(clk)", "v(q)", "v(qb)", "v(xs.bl0)", "v(xs.blb0)", "v(expq)", "i(vdd)", "v(xs.xfer)", "v(xs.sae)",
-         "v(xs.rst)", "v(wl0)", "v(wl1)", "v(xs.xcore.sn)", "v(xs.xcore.snb)"]
+         "v(xs.rst)", "v(wl0)", "v(wl1)", "v(xs.xcore.sn)", "v(xs.xcore.snb)", "v(xs.xcore.rdl)", "v(xs.xcore.rdlb)"]
 CYCLES = 4
 
 
 def sequence(wave, rise, fall, next_rise, vdd):
-    """(XFER after WL, SAE after XFER, RST after SAE, in s; outputs before SAE and SN common mode at SAE, in V)."""
+    """(XFER after WL, SAE after XFER, RST after SAE, in s; outputs before SAE, SN common mode at SAE and the
+    largest rise of RDL or RDLB from SAE to CLK fall, in V)."""
     time, half = wave["time"], vdd / 2
     wordline = np.maximum(wave["v(wl0)"], wave["v(wl1)"])
     edges = {
@@ -36,7 +37,10 @@ def sequence(wave, rise, fall, next_rise, vdd):
     before = (time >= rise) & (time <= edges["sae_on"])
     early = max(wave["v(q)"][before].max(), wave["v(qb)"][before].max())
     common = np.interp(edges["sae_on"], time, (wave["v(xs.xcore.sn)"] + wave["v(xs.xcore.snb)"]) / 2)
-    return edges["xfer_on"] - edges["wl"], edges["sae_on"] - xfer_off, rst_on - sae_off, early, common
+    after = (time >= edges["sae_on"]) & (time <= fall)
+    kick = max(np.max(wave[line][after]) - np.interp(edges["sae_on"], time, wave[line])
+               for line in ("v(xs.xcore.rdl)", "v(xs.xcore.rdlb)"))
+    return edges["xfer_on"] - edges["wl"], edges["sae_on"] - xfer_off, rst_on - sae_off, early, common, kick
 
 
 def mode(path, vdd):
@@ -57,23 +61,27 @@ def mode(path, vdd):
     if failed or broken:
         return None
     spent = [measure.energy(time, wave["i(vdd)"], found[index][0], found[index + 1][0], vdd) for index in range(1, CYCLES - 1)]
-    swing = [vdd - min(wave["v(xs.bl0)"][time.searchsorted(fall)], wave["v(xs.blb0)"][time.searchsorted(fall)])
-             for _, fall, _, _ in found]
+    at_fall = [(wave["v(xs.bl0)"][time.searchsorted(fall)], wave["v(xs.blb0)"][time.searchsorted(fall)])
+               for _, fall, _, _ in found]
+    swing = [vdd - min(pair) for pair in at_fall]
+    reference = [vdd - max(pair) for pair in at_fall]
     idle = [-np.mean(wave["i(vdd)"][(time > rise - 0.3e-9) & (time < rise - 0.05e-9)]) for rise, *_ in found[1:]]
     return {
         "t": max(access for *_, access in found) * 1e9,
         "e": max(spent) * 1e12,
         "swing": max(swing) * 1e3,
+        "ref": max(reference) * 1e3,
         "xfer_wl": order[:, 0].min() * 1e12,
         "sae_xfer": order[:, 1].min() * 1e12,
         "rst_sae": order[:, 2].min() * 1e12,
         "out_early": order[:, 3].max() * 1e3,
         "sn_cm": order[:, 4].max() * 1e3,
+        "kick": order[:, 5].max() * 1e3,
         "idle": max(idle) * 1e6,
     }
 
 
-UNITS = {"t": "ns", "e": "pj", "swing": "mv", "xfer_wl": "ps", "sae_xfer": "ps", "rst_sae": "ps",
+UNITS = {"t": "ns", "e": "pj", "swing": "mv", "ref": "mv", "kick": "mv", "xfer_wl": "ps", "sae_xfer": "ps", "rst_sae": "ps",
          "out_early": "mv", "sn_cm": "mv", "idle": "ua"}
 
 

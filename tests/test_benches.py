@@ -39,7 +39,8 @@ def slice_wave(values, access, answers=None, current=None, swing=(0.1, 0.05), ex
     columns = {"time": time, "v(clk)": clock, "v(q)": q, "v(qb)": qb, "v(xs.bl0)": bl, "v(xs.blb0)": blb,
                "v(expq)": expq, "i(vdd)": np.zeros_like(time) if current is None else current(time),
                "v(xs.xfer)": xfer, "v(xs.sae)": sae, "v(xs.rst)": rst, "v(wl0)": wl, "v(wl1)": np.zeros_like(time),
-               "v(xs.xcore.sn)": np.full_like(time, 0.30), "v(xs.xcore.snb)": np.full_like(time, 0.36)}
+               "v(xs.xcore.sn)": np.full_like(time, 0.30), "v(xs.xcore.snb)": np.full_like(time, 0.36),
+               "v(xs.xcore.rdl)": np.full_like(time, 0.98), "v(xs.xcore.rdlb)": np.full_like(time, 1.05)}
     columns.update({name: function(time) for name, function in extra})
     return columns
 
@@ -62,7 +63,21 @@ def test_read_mode_energy_is_a_whole_period_after_a_read(tmp_path):
 
 def test_read_mode_swing_is_the_lower_line_at_clock_fall(tmp_path):
     waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, swing=(0.12, 0.07)))
-    assert read.mode(tmp_path / "w.txt", VDD)["swing"] == pytest.approx(120, abs=2)
+    result = read.mode(tmp_path / "w.txt", VDD)
+    assert result["swing"] == pytest.approx(120, abs=2)
+    assert result["ref"] == pytest.approx(70, abs=2)
+
+
+@pytest.mark.parametrize("line", ["v(xs.xcore.rdl)", "v(xs.xcore.rdlb)"])
+def test_read_mode_kick_is_the_rise_of_either_read_line_after_sae(line, tmp_path):
+    # 40 mV rise 1.5 ns after SAE on one line; a 90 mV dip before SAE must not count
+    def bump(time):
+        base = 1.0 - waves.pulse(time, 2.6e-9, 2.9e-9, 0, 0.09)
+        for index in range(4):
+            base = base + waves.pulse(time, 2e-9 + index * PERIOD + 2.5e-9, 2e-9 + index * PERIOD + 5e-9, 0, 0.04)
+        return base
+    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, extra=[(line, bump)]))
+    assert read.mode(tmp_path / "w.txt", VDD)["kick"] == pytest.approx(40, abs=2)
 
 
 def test_read_mode_reports_and_enforces_the_sequence(tmp_path):

@@ -81,3 +81,9 @@ this kit. They are now single devices of 12 and 48 fingers.
 
 In an early deck, `meas tran bl ...` created a vector named bl, and later `v(bl)` read it as a constant.
 Decks now write waveforms and the Python post scripts measure them; no deck names a measure after a node.
+
+## Zero-width edges in the rw stimulus
+
+The generator first wrote PWL times as %.4e in seconds, which keeps only five digits. Past 1 us an edge
+of 50 ps rounded to the same time at both ends, and ngspice read the pair as a step or out of order. Times
+are now written in ns with four decimals, and a test regenerates the file and checks every edge.
