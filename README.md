@@ -54,7 +54,7 @@ sf_cold.
 | offset_sigma | at most 10 mV | 5.19 mV (40 samples) | tt | offset |
 | read_snm | at least 130 mV | | ff_hot at 1.08 V, 180.9 mV | snm |
 | vbgen_current | at most 15 uA | 9.29 uA | tt | vbstart |
-| vb_startup | at most 10 us | 4.80 us | all five, 4.82 us | vbstart |
+| vb_startup | at most 10 us | 4.81 us | all five, 4.82 us at ff_hot | vbstart |
 | mc_read | 4 reads right in all 40 samples | | ss_cold, 4 in all 40 | mcread |
 | eco_settle_to_eco | at most 1000 ns (own row) | 373 ns | all five, 625 ns at ss_cold | vbstart |
 | eco_settle_to_fast | at most 1000 ns (own row) | 473 ns | all five, 823 ns at ss_cold | vbstart |
@@ -79,4 +79,5 @@ make test     # pytest, then signoff run signoff/mimsa.toml
 ```
 
 `make` alone netlists the schematics into build/spice. `.ci/run` builds everything from a clean tree,
-runs `make test` and prints signoff/pending.
+runs `make test` and prints signoff/pending. On a fresh clone it took 384 s on 8 cores, and it ends
+SIGNOFF OPEN because the model row is not built yet.
