@@ -57,7 +57,7 @@ def mode(path, vdd):
     order = np.array([sequence(wave, rise, fall, end, vdd) for (rise, fall, *_), end in zip(found, ends)])
     broken = (order[:, :3].min() <= 0) or order[:, 3].max() >= vdd / 4
     if broken:
-        print(f"{path.name}: sequence broken (XFER-WL, SAE-XFER, RST-SAE, early output, common mode):\n{order}")
+        print(f"{path.name}: sequence broken (XFER-WL, SAE-XFER, RST-SAE, early output, common mode, kick-back):\n{order}")
     if failed or broken:
         return None
     spent = [measure.energy(time, wave["i(vdd)"], found[index][0], found[index + 1][0], vdd) for index in range(1, CYCLES - 1)]

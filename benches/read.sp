@@ -77,14 +77,15 @@ vexp expq 0 pwl(0 {vdd} 10.9n {vdd} 10.95n 0 19.9n 0 19.95n {vdd} 28.9n {vdd} 28
 + v(xs.xcol3.x12.q)=0 v(xs.xcol3.x13.q)=0 v(xs.xcol3.x14.q)=0 v(xs.xcol3.x15.q)=0
 
 .control
-save v(clk) v(q) v(qb) v(xs.bl0) v(xs.blb0) v(expq) i(vdd) v(xs.xfer) v(xs.sae) v(xs.rst) v(wl0) v(wl1) v(xs.xcore.sn) v(xs.xcore.snb) v(xs.xcore.rdl) v(xs.xcore.rdlb)
+set probes = ( v(clk) v(q) v(qb) v(xs.bl0) v(xs.blb0) v(expq) i(vdd) v(xs.xfer) v(xs.sae) v(xs.rst) v(wl0) v(wl1) v(xs.xcore.sn) v(xs.xcore.snb) v(xs.xcore.rdl) v(xs.xcore.rdlb) )
+save $probes
 tran 100p 38n
 set wr_singlescale
 set wr_vecnames
-wrdata read_fast.txt v(clk) v(q) v(qb) v(xs.bl0) v(xs.blb0) v(expq) i(vdd) v(xs.xfer) v(xs.sae) v(xs.rst) v(wl0) v(wl1) v(xs.xcore.sn) v(xs.xcore.snb) v(xs.xcore.rdl) v(xs.xcore.rdlb)
+wrdata read_fast.txt $probes
 alterparam eco=1
 reset
 tran 100p 38n
-wrdata read_eco.txt v(clk) v(q) v(qb) v(xs.bl0) v(xs.blb0) v(expq) i(vdd) v(xs.xfer) v(xs.sae) v(xs.rst) v(wl0) v(wl1) v(xs.xcore.sn) v(xs.xcore.snb) v(xs.xcore.rdl) v(xs.xcore.rdlb)
+wrdata read_eco.txt $probes
 .endc
 .end
