@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 PYTHON ?= python3
 
-.PHONY: all netlists read test clean
+.PHONY: all netlists read crossings test clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -22,6 +22,10 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # the main job: FAST and ECO access and energy at tt (access_*, energy_*, swing_* rows)
 read: netlists
 	signoff sim signoff/mimsa.toml read --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI: writes doc/crossings.md
+crossings: netlists
+	$(PYTHON) benches/crossings.py
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
