@@ -9,8 +9,8 @@ CASES = ROOT / "tests" / "cases"
 
 def test_rows_take_bench_and_bounds():
     limits = crossings.rows([CASES / "crossing_rows.toml"])
-    assert limits["swing_eco"] == ("read", "at most 300", None, 300, False)
-    assert limits["read_snm"] == ("snm", "at least 130", 130, None, False)
+    assert limits["swing_eco"] == ("read", "at most 300", None, 300, False, None)
+    assert limits["read_snm"] == ("snm", "at least 130", 130, None, False, ["ff_hot"])
     assert limits["hold_leak"][4] is True
 
 
@@ -37,3 +37,9 @@ def test_garbled_or_absent_values_fail(tmp_path):
         crossings.values(tmp_path / "v.csv")
     with pytest.raises(crossings.CrossingError):
         crossings.values(tmp_path / "absent.csv")
+
+
+def test_rows_of_fewer_corners_say_so():
+    limits = crossings.rows([CASES / "crossing_rows.toml"])
+    lines, _ = crossings.table(limits, crossings.values(CASES / "crossing_values.csv"), ["fs_hot_low"])
+    assert "| fs_hot_low | read_snm | snm | 150.2 mV | at least 130 | schematic | within (row at ff_hot only) |" in lines

@@ -7,6 +7,7 @@ max = 300
 name = "read_snm"
 figure = "snm.rsnm_mv"
 min = 130
+corners = ["ff_hot"]
 
 [[spec]]
 name = "hold_leak"
