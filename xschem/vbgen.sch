@@ -42,31 +42,34 @@ C {lab_pin.sym} 420 -30 0 0 {name=l19 lab=PB}
 C {lab_pin.sym} 380 0 0 0 {name=l20 lab=SUB}
 C {lab_pin.sym} 420 0 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 420 30 0 0 {name=l22 lab=NB}
-T {start-up injector, PB to NB} 440 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {injector, PB to NB, lifts NB in 5-15 ns} 440 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M6 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l23 lab=VDDB}
-C {lab_pin.sym} 580 -100 0 0 {name=l24 lab=PB}
+C {lab_pin.sym} 580 -100 0 0 {name=l24 lab=NB}
 C {lab_pin.sym} 620 -100 0 0 {name=l25 lab=VDDB}
-C {lab_pin.sym} 620 -70 0 0 {name=l26 lab=ON}
-T {core current sense} 640 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l27 lab=ON}
-C {lab_pin.sym} 580 100 0 0 {name=l28 lab=SUB}
+C {lab_pin.sym} 620 -70 0 0 {name=l26 lab=SUB}
+T {weak pull-up, 55-225 nA} 640 -120 0 0 0.2 0.2 {}
+T {gate at NB: weaker as the core comes up} 640 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=2u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l27 lab=SUB}
+C {lab_pin.sym} 580 100 0 0 {name=l28 lab=NB}
 C {lab_pin.sym} 620 100 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 620 130 0 0 {name=l30 lab=VSS}
-T {weak keeper, loses to M6} 640 110 0 0 0.2 0.2 {}
-T {node ON starts low with the supply, so M5 injects until M6 sees core current; then SUB sits at 0 V and the start-up draws only leakage.} 400 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M8 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 0 {name=l31 lab=VDDB}
-C {lab_pin.sym} 780 -100 0 0 {name=l32 lab=ON}
+T {1/6 of M1, two fingers} 640 110 0 0 0.2 0.2 {}
+T {M7 outruns M6 once the core carries 18-52 % of its working current, so SUB falls and M5 stops there. In the working state SUB sits under 30 mV, below NB.} 400 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 0 {name=l31 lab=VTAP}
+C {lab_pin.sym} 780 -100 0 0 {name=l32 lab=VB}
 C {lab_pin.sym} 820 -100 0 0 {name=l33 lab=VDDB}
-C {lab_pin.sym} 820 -70 0 0 {name=l34 lab=SUB}
-T {start-up off: SUB at 0 V} 840 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M9 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 70 0 0 {name=l35 lab=SUB}
-C {lab_pin.sym} 780 100 0 0 {name=l36 lab=ON}
+C {lab_pin.sym} 820 -70 0 0 {name=l34 lab=LEVEL}
+T {half of M11, same fingers} 840 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M9 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l35 lab=LEVEL}
+C {lab_pin.sym} 780 100 0 0 {name=l36 lab=NB}
 C {lab_pin.sym} 820 100 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 820 130 0 0 {name=l38 lab=VSS}
+T {10-41 nA, a fifth of M8 at VB's level} 840 110 0 0 0.2 0.2 {}
+T {LEVEL falls only while VB sits 45-95 mV or more above its level, so M17 never acts on ECO steps. M10 alone would need up to 6 us to bring VB down after power-up.} 800 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l39 lab=VTAP}
 C {lab_pin.sym} 980 -100 0 0 {name=l40 lab=VB}
@@ -91,7 +94,7 @@ C {sg13g2_pr/rhigh.sym} 1200 100 0 0 {name=R4 w=0.5u l=57u model=rhigh body=VSS 
 C {lab_pin.sym} 1200 70 0 0 {name=l51 lab=VTAP}
 C {lab_pin.sym} 1200 130 0 0 {name=l52 lab=VSS}
 T {divider 5.3 uA at 1.2 V} 1240 90 0 0 0.2 0.2 {}
-T {taps count the replica current and the M12 on-resistance} 1200 180 0 0 0.2 0.2 {}
+T {taps count the replica current and the M12 on-resistance, not the 10-41 nA of M9 (under 1 mV)} 1200 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=M12 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 0 {name=l53 lab=VDDB}
 C {lab_pin.sym} 1380 -200 0 0 {name=l54 lab=ECOB}
@@ -117,3 +120,20 @@ C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 sp
 C {lab_pin.sym} 2000 -30 0 0 {name=l67 lab=VB}
 C {lab_pin.sym} 2000 30 0 0 {name=l68 lab=VTAP}
 T {1 pF, VB follows VTAP} 2040 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -130 0 0 {name=l69 lab=VTAP}
+C {lab_pin.sym} 2180 -100 0 0 {name=l70 lab=LEVEL}
+C {lab_pin.sym} 2220 -100 0 0 {name=l71 lab=VDDB}
+C {lab_pin.sym} 2220 -70 0 0 {name=l72 lab=PULL}
+T {inverter on VTAP, off with LEVEL high} 2240 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 0 {name=l73 lab=PULL}
+C {lab_pin.sym} 2180 100 0 0 {name=l74 lab=LEVEL}
+C {lab_pin.sym} 2220 100 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 2220 130 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=M17 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 0 {name=l77 lab=VB}
+C {lab_pin.sym} 2380 100 0 0 {name=l78 lab=PULL}
+C {lab_pin.sym} 2420 100 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 2420 130 0 0 {name=l80 lab=VSS}
+T {VB pull-down, long: 3 nA off at ff_hot} 2440 110 0 0 0.2 0.2 {}
