@@ -78,7 +78,7 @@ def figures(path, vdd):
         settled = measure.settle(time[inside], wave["v(vb_slow)"][inside], edge, final, TOLERANCE)
         found[name] = None if settled is None else settled * 1e9
 
-    # the slow start is judged before ECO first changes, the others at the end of the run
+    # the slow start must settle before ECO first changes; the others have the whole run
     starts = {
         "slow": start_time(wave, "slow", vdd, to_eco, vb_fast),
         "fast": start_time(wave, "fast", vdd, time[-1], mean(wave, "v(vb_fast)", time[-1] - SPAN, time[-1])),
