@@ -6,8 +6,11 @@ NETLISTS := $(LEAVES:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 PYTHON ?= python3
 
-.PHONY: all netlists read test clean
-all: netlists
+LVS := build/lvs/colmux.spice build/lvs/preamp.spice
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlists lvs layout plots read test clean
+all: netlists lvs layout
 
 netlists: $(NETLISTS)
 
@@ -19,13 +22,39 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; cat build/spice/$*.log; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
+# the drawn core's LVS schematic: the leaves without their estimated wire loads, which extraction replaces
+lvs: $(LVS)
+
+build/lvs/%.spice: build/spice/%.spice
+	@mkdir -p build/lvs
+	grep -v ' cparasitic ' $< >$@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# the drawn core: Magic from the kit's generators, then KLayout adds what Magic leaves out of rhigh
+layout: build/layout/sense_core.gds
+
+build/layout/sense_core.gds: layout/sense_core.tcl layout/resistor_layers.py
+	@mkdir -p build/layout
+	rm -f build/layout/sense_core_magic.gds $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sense_core.tcl \
+	  </dev/null >magic.log 2>&1
+	@test -s build/layout/sense_core_magic.gds || { echo "magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
+	klayout -b -r layout/resistor_layers.py -rd source=build/layout/sense_core_magic.gds -rd target=$@
+
+# picture of the drawn core, committed beside its script
+plots: doc/plots/layout.png
+
+doc/plots/layout.png: build/layout/sense_core.gds doc/plots/layout.py
+	klayout -zz -r doc/plots/layout.py -rd gds=$< -rd png=$@
+
 # the main job: FAST and ECO access and energy at tt (access_*, energy_*, swing_* rows)
-read: netlists
+read: netlists lvs layout
 	signoff sim signoff/mimsa.toml read --corner tt
 
-test: netlists
+test: netlists lvs layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/mimsa.toml
+	signoff run signoff/sense_core.toml
 
 clean:
 	rm -rf build
