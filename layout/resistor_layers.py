@@ -1,6 +1,6 @@
-# Adds the layers that Magic leaves out of its rhigh cells: nSD (7/0) and EXTBlock (111/0)
-# over the resistor's pSD, as the kit's own rhigh cell draws them.
 # klayout -b -r layout/resistor_layers.py -rd source=IN.gds -rd target=OUT.gds
+# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0); the kit's own rhigh cell
+# draws both over the resistor's pSD, and so does this.
 import pya
 
 layout = pya.Layout()

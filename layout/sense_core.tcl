@@ -1,5 +1,3 @@
-# MIMSA sense core: pitch-matched column (mux, preamp, latch) and the Vb generator beside it.
-# Run by make layout: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/sense_core.tcl
 drc off
 
 proc um {v} { return "[format %.3f $v]um" }
@@ -8,11 +6,11 @@ proc rect {layer x1 y1 x2 y2} {
     box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
     paint $layer
 }
-proc hwire {layer y x1 x2 {w 0.2}} {
+proc wire_across {layer y x1 x2 {w 0.2}} {
     set h [expr {$w / 2.0}]
     rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
 }
-proc vwire {layer x y1 y2 {w 0.2}} {
+proc wire_up {layer x y1 y2 {w 0.2}} {
     set h [expr {$w / 2.0}]
     rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
 }
@@ -44,12 +42,12 @@ proc stack {x y from to} {
 array set device {}
 array set generated {}
 set gatespace 0.24
-proc mos {name kind x y wf l nf {extra {}}} {
+proc mos {name kind x y finger l nf {extra {}}} {
     global device generated gatespace
-    set key "$kind $wf $l $nf $extra"
+    set key "$kind $finger $l $nf $extra"
     if {![info exists generated($key)]} {
         set save [box values]
-        set generated($key) [magic::gencell_makecell sg13g2::sg13_lv_${kind}mos w $wf l $l nf $nf \
+        set generated($key) [magic::gencell_makecell sg13g2::sg13_lv_${kind}mos w $finger l $l nf $nf \
             topc 1 botc 1 conn_gates [expr {$nf > 1}] viasrc 0 viadrn 0 viagate 0 doports 0 guard 0 \
             gate_to_polycont $gatespace {*}$extra]
         eval "box values $save"
@@ -58,45 +56,45 @@ proc mos {name kind x y wf l nf {extra {}}} {
     getcell $generated($key) child 0 0
     identify $name
     set gap $gatespace
-    if {$wf < 0.3 && $l < 0.3} { set gap [expr {$gap + (0.3 - $wf) / 2.0}] }
-    set device($name) [dict create x $x y $y wf $wf nf $nf pitch [expr {$l + 0.38}] \
-        gate [expr {$wf / 2.0 + $gap}]]
+    if {$finger < 0.3 && $l < 0.3} { set gap [expr {$gap + (0.3 - $finger) / 2.0}] }
+    set device($name) [dict create x $x y $y finger $finger nf $nf pitch [expr {$l + 0.38}] \
+        gate [expr {$finger / 2.0 + $gap}]]
     foreach side {1 -1} {
-        hwire m1 [gy $name $side] [expr {[gx $name 0] - 0.3}] [expr {[gx $name [expr {$nf - 1}]] + 0.3}] 0.21
+        wire_across m1 [gate_y $name $side] [expr {[gate_x $name 0] - 0.3}] [expr {[gate_x $name [expr {$nf - 1}]] + 0.3}] 0.21
     }
 }
-proc prop {name key} { global device; return [dict get $device($name) $key] }
-proc col {name k} { return [expr {[prop $name x] + ($k - [prop $name nf] / 2.0) * [prop $name pitch]}] }
-proc gx {name k} { return [expr {[col $name $k] + [prop $name pitch] / 2.0}] }
-proc gy {name side} { return [expr {[prop $name y] + $side * [prop $name gate]}] }
+proc param {name key} { global device; return [dict get $device($name) $key] }
+proc column {name k} { return [expr {[param $name x] + ($k - [param $name nf] / 2.0) * [param $name pitch]}] }
+proc gate_x {name k} { return [expr {[column $name $k] + [param $name pitch] / 2.0}] }
+proc gate_y {name side} { return [expr {[param $name y] + $side * [param $name gate]}] }
 
 # source or drain column k up or down to a metal3 track at y; the via sits off centre,
 # away from the far gate bar, so that narrow devices keep metal2 clear of the gate vias
-proc sd {name k y} {
-    set x [col $name $k]
-    set y0 [prop $name y]
-    set shift [expr {max(0.0, [prop $name wf] / 2.0 - 0.175)}]
+proc source_drain {name k y} {
+    set x [column $name $k]
+    set y0 [param $name y]
+    set shift [expr {max(0.0, [param $name finger] / 2.0 - 0.175)}]
     set yv [expr {$y > $y0 ? $y0 + $shift : $y0 - $shift}]
     via 1 $x $yv
-    if {[prop $name wf] < 0.5} {
+    if {[param $name finger] < 0.5} {
         # too little metal1 on a narrow device's contact: widen it outwards
-        hwire m1 $yv $x [expr {$k == 0 ? $x - 0.2 : $x + 0.2}] 0.21
+        wire_across m1 $yv $x [expr {$k == 0 ? $x - 0.2 : $x + 0.2}] 0.21
     }
-    vwire m2 $x $yv $y
+    wire_up m2 $x $yv $y
     via 2 $x $y
 }
 # gate bar (side 1 top, -1 bottom) to a metal3 track at y, through a via at x on the bar
 proc gate {name side x y} {
-    set yb [gy $name $side]
-    hwire m1 $yb [prop $name x] $x 0.21
+    set yb [gate_y $name $side]
+    wire_across m1 $yb [param $name x] $x 0.21
     via 1 $x $yb
-    vwire m2 $x $yb $y
+    wire_up m2 $x $yb $y
     via 2 $x $y
 }
-proc track {y x1 x2} { hwire m3 $y $x1 $x2 }
+proc track {y x1 x2} { wire_across m3 $y $x1 $x2 }
 # metal4 riser from y1 to y2, joined to the metal3 tracks listed
 proc riser {x y1 y2 joins} {
-    vwire m4 $x $y1 $y2
+    wire_up m4 $x $y1 $y2
     foreach y $joins { via 3 $x $y }
 }
 
@@ -110,7 +108,7 @@ proc ntap {x y1 y2} {
     rect nsd [expr {$x - 0.15}] [expr {$y1 - 0.07}] [expr {$x + 0.15}] [expr {$y2 + 0.07}]
     rect m1 [expr {$x - 0.08}] [expr {$y1 - 0.05}] [expr {$x + 0.08}] [expr {$y2 + 0.05}]
 }
-proc hptap {y x1 x2} {
+proc ptap_row {y x1 x2} {
     rect psc $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
     rect psd [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
     rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x2 + 0.05}] [expr {$y + 0.08}]
@@ -123,23 +121,23 @@ proc pin {name layer x y} {
 
 # track positions: a channel is filled from its lower side, 0.42 um a track
 proc channel {start names} {
-    global t
+    global at
     set y $start
     foreach name $names {
         if {$name eq "-"} {
             set y [expr {$y + 0.21}]
         } else {
-            set t($name) $y
+            set at($name) $y
             set y [expr {$y + 0.42}]
         }
     }
     return [expr {$y - 0.42}]
 }
-proc above {top wf} { global gatespace; return [expr {$top + 0.6 + $wf / 2.0 + $gatespace}] }
-proc below {y wf} { global gatespace; return [expr {$y + $wf / 2.0 + $gatespace + 0.6}] }
+proc above {top finger} { global gatespace; return [expr {$top + 0.6 + $finger / 2.0 + $gatespace}] }
+proc below {y finger} { global gatespace; return [expr {$y + $finger / 2.0 + $gatespace + 0.6}] }
 
 
-# ---- pitch-matched column: four bit-line pairs at 3.2 um
+# pitch-matched column: four bit-line pairs
 #
 # column pitch 3.2 um: a thin 6T under logic rules (pass gate 0.30/0.13, pull-down 0.45/0.13,
 # pull-up 0.15/0.13) spans two pull-down actives, two pull-up actives in the middle well,
@@ -150,7 +148,7 @@ set width [expr {4 * $pitch}]
 set middle [expr {$width / 2.0}]
 proc bl {k} { global pitch; return [expr {$k * $pitch + 0.8}] }
 proc blb {k} { global pitch; return [expr {$k * $pitch + 2.4}] }
-proc cmid {k} { global pitch; return [expr {$k * $pitch + 1.6}] }
+proc column_middle {k} { global pitch; return [expr {$k * $pitch + 1.6}] }
 proc mirror {x} { global width; return [expr {$width - $x}] }
 
 load sense_column -silent
@@ -182,12 +180,12 @@ set height [expr {$row(tie) + 0.4}]
 for {set k 0} {$k < 4} {incr k} {
     mos write$k n [expr {[bl $k] + 0.255}] $row(write) 1.5 0.13 1
     mos writeb$k n [expr {[blb $k] - 0.255}] $row(write) 1.5 0.13 1
-    sd write$k 1 $t(wdl)
-    sd writeb$k 0 $t(wdlb)
+    source_drain write$k 1 $at(wdl)
+    source_drain writeb$k 0 $at(wdlb)
     via 1 [bl $k] $row(write)
     via 1 [blb $k] $row(write)
-    hwire m1 [gy write$k -1] [prop write$k x] [prop writeb$k x] 0.21
-    gate write$k -1 [cmid $k] $t(wsel$k)
+    wire_across m1 [gate_y write$k -1] [param write$k x] [param writeb$k x] 0.21
+    gate write$k -1 [column_middle $k] $at(wsel$k)
 }
 
 # read mux: pmos, two fingers around the bit line, which runs on to the top edge
@@ -195,35 +193,35 @@ for {set k 0} {$k < 4} {incr k} {
     mos read$k p [bl $k] $row(read) 1.0 0.13 2
     mos readb$k p [blb $k] $row(read) 1.0 0.13 2
     foreach c {0 2} {
-        sd read$k $c $t(rdl)
-        sd readb$k $c $t(rdlb)
+        source_drain read$k $c $at(rdl)
+        source_drain readb$k $c $at(rdlb)
     }
     via 1 [bl $k] $row(read)
     via 1 [blb $k] $row(read)
-    hwire m1 [gy read$k 1] [prop read$k x] [prop readb$k x] 0.21
-    gate read$k 1 [cmid $k] $t(rselb$k)
-    vwire m2 [bl $k] $row(read) $height
-    vwire m2 [blb $k] $row(read) $height
+    wire_across m1 [gate_y read$k 1] [param read$k x] [param readb$k x] 0.21
+    gate read$k 1 [column_middle $k] $at(rselb$k)
+    wire_up m2 [bl $k] $row(read) $height
+    wire_up m2 [blb $k] $row(read) $height
 }
 
 # transfer pair, mirrored: line columns up, drain columns down, gate at the outer end
 foreach {side name line} {-1 transfer rdl 1 transferb rdlb} {
     mos $name p [expr {$middle + $side * 1.8}] $row(transfer) 2.0 0.13 4
-    foreach c {0 2 4} { sd $name $c $t($line) }
-    foreach c {1 3} { sd $name $c $t(dl) }
-    gate $name -1 [col $name [expr {$side < 0 ? 0 : 4}]] $t(vb)
+    foreach c {0 2 4} { source_drain $name $c $at($line) }
+    foreach c {1 3} { source_drain $name $c $at(dl) }
+    gate $name -1 [column $name [expr {$side < 0 ? 0 : 4}]] $at(vb)
 }
 
 # transfer switch and reset, mirrored
 foreach {side switch reset} {-1 switch reset 1 switchb resetb} {
     mos $switch n [expr {$middle + $side * 1.8}] $row(switch) 1.0 0.13 2
     mos $reset n [expr {$middle + $side * 3.5}] $row(switch) 0.5 0.13 1
-    foreach c {0 2} { sd $switch $c $t(sn6) }
-    sd $switch 1 $t(dl)
-    sd $reset [expr {$side < 0 ? 1 : 0}] $t(sn6)
-    sd $reset [expr {$side < 0 ? 0 : 1}] $t(vss6)
-    gate $switch -1 [prop $switch x] $t(xfer)
-    gate $reset -1 [prop $reset x] $t(rst)
+    foreach c {0 2} { source_drain $switch $c $at(sn6) }
+    source_drain $switch 1 $at(dl)
+    source_drain $reset [expr {$side < 0 ? 1 : 0}] $at(sn6)
+    source_drain $reset [expr {$side < 0 ? 0 : 1}] $at(vss6)
+    gate $switch -1 [param $switch x] $at(xfer)
+    gate $reset -1 [param $reset x] $at(rst)
 }
 
 # latch core: cross-coupled pairs common-centroid a b b a (a drives SN, b drives SNB),
@@ -233,12 +231,12 @@ foreach {name offset drain gatenet} {a1 -1.8 sn snb4 b1 -0.6 snb sn4 b2 0.6 snb 
     set outer [expr {$offset < 0 ? 0 : 1}]
     mos pair_n$name n $x $row(core_n) 2.0 0.13 1
     mos pair_p$name p $x $row(core_p) 2.0 0.13 1
-    sd pair_n$name $outer $t(${drain}5)
-    sd pair_n$name [expr {1 - $outer}] $t(tail5)
-    sd pair_p$name $outer $t(${drain}3)
-    sd pair_p$name [expr {1 - $outer}] $t(top3)
-    gate pair_n$name -1 $x $t($gatenet)
-    gate pair_p$name 1 $x $t($gatenet)
+    source_drain pair_n$name $outer $at(${drain}5)
+    source_drain pair_n$name [expr {1 - $outer}] $at(tail5)
+    source_drain pair_p$name $outer $at(${drain}3)
+    source_drain pair_p$name [expr {1 - $outer}] $at(top3)
+    gate pair_n$name -1 $x $at($gatenet)
+    gate pair_p$name 1 $x $at($gatenet)
 }
 foreach {name offset} {a -3.0 b 3.0} {
     set x [expr {$middle + $offset}]
@@ -246,80 +244,80 @@ foreach {name offset} {a -3.0 b 3.0} {
     mos tail$name n $x $row(core_n) 1.0 0.13 1
     mos head$name p $x $row(core_p) 2.0 0.13 1
     foreach c {0 1} {
-        sd tail$name $c $t(tail5)
-        sd head$name $c $t(top3)
+        source_drain tail$name $c $at(tail5)
+        source_drain head$name $c $at(top3)
     }
-    gate tail$name -1 $x $t(sae4)
-    gate head$name 1 $x $t(saeb4)
+    gate tail$name -1 $x $at(sae4)
+    gate head$name 1 $x $at(saeb4)
 }
 
 # output stage: sae inverter in the middle, nand and inverter mirrored on each side
 mos sae_n n $middle $row(out_n) 0.5 0.13 1
 mos sae_p p $middle $row(out_p) 1.0 0.13 1
-sd sae_n 0 $t(q0)
-sd sae_n 1 $t(vss0)
-sd sae_p 0 $t(q2)
-sd sae_p 1 $t(vdd2)
-gate sae_n 1 $middle $t(sae1)
-gate sae_p -1 $middle $t(sae1)
+source_drain sae_n 0 $at(q0)
+source_drain sae_n 1 $at(vss0)
+source_drain sae_p 0 $at(q2)
+source_drain sae_p 1 $at(vdd2)
+gate sae_n 1 $middle $at(sae1)
+gate sae_p -1 $middle $at(sae1)
 foreach side {-1 1} suffix {"" b} {
     set outer [expr {$side < 0 ? 0 : 1}]
     set inner [expr {1 - $outer}]
-    foreach {name kind offset wf outer_track inner_track gatenet} {
+    foreach {name kind offset finger outer_track inner_track gatenet} {
         nand_sae_p p 1.5 0.3 q2 vdd2 sae1   nand_sn_p p 2.9 0.6 q2 vdd2 sn1   out_p p 4.3 1.0 q2 vdd2 nq1
         nand_sae_n n 1.5 0.8 q0 vss0 sae1   nand_sn_n n 2.9 1.2 nq0 q0 sn1    out_n n 4.3 0.5 q0 vss0 nq1} {
         set x [expr {$middle + $side * $offset}]
-        mos $name$suffix $kind $x $row([expr {$kind eq "p" ? "out_p" : "out_n"}]) $wf 0.13 1
-        sd $name$suffix $outer $t($outer_track)
-        sd $name$suffix $inner $t($inner_track)
+        mos $name$suffix $kind $x $row([expr {$kind eq "p" ? "out_p" : "out_n"}]) $finger 0.13 1
+        source_drain $name$suffix $outer $at($outer_track)
+        source_drain $name$suffix $inner $at($inner_track)
         set via_x $x
         # the narrow nand pmos takes its gate via beside it, clear of its own columns
         if {$name eq "nand_sae_p"} { set via_x [expr {$x - $side * 0.7}] }
-        gate $name$suffix [expr {$kind eq "p" ? -1 : 1}] $via_x $t($gatenet)
+        gate $name$suffix [expr {$kind eq "p" ? -1 : 1}] $via_x $at($gatenet)
     }
 }
 
 # tracks; the complement side is the mirror image where a net has both
-track $t(vss0) 0.3 [mirror 0.3]
-foreach {y x1 x2} [list $t(nq0) 3.245 4.5  $t(q0) 1.845 2.7  $t(q0) 3.755 4.645  $t(sn1) 3.3 4.0  $t(nq1) 2.1 4.5 \
-        $t(q2) 1.845 2.7  $t(q2) 3.245 4.645  $t(top3) 0.75 3.145  $t(tail5) 0.3 3.145  $t(sn6) 3.155 5.11  $t(dl) 4.09 5.11] {
+track $at(vss0) 0.3 [mirror 0.3]
+foreach {y x1 x2} [list $at(nq0) 3.245 4.5  $at(q0) 1.845 2.7  $at(q0) 3.755 4.645  $at(sn1) 3.3 4.0  $at(nq1) 2.1 4.5 \
+        $at(q2) 1.845 2.7  $at(q2) 3.245 4.645  $at(top3) 0.75 3.145  $at(tail5) 0.3 3.145  $at(sn6) 3.155 5.11  $at(dl) 4.09 5.11] {
     track $y $x1 $x2
     track $y [mirror $x2] [mirror $x1]
 }
-foreach y [list $t(q0) $t(q2)] { track $y 5.75 $middle }
-foreach y [list $t(rselb0) $t(rselb1) $t(rselb2) $t(rselb3) $t(wsel0) $t(wsel1) $t(wsel2) $t(wsel3)] {
+foreach y [list $at(q0) $at(q2)] { track $y 5.75 $middle }
+foreach y [list $at(rselb0) $at(rselb1) $at(rselb2) $at(rselb3) $at(wsel0) $at(wsel1) $at(wsel2) $at(wsel3)] {
     track $y 0.1 [mirror 0.1]
 }
 # strobes only as long as their gates need
-track $t(sae1) 4.9 [mirror 4.9]
-track $t(rst) 2.9 [mirror 2.9]
-track $t(xfer) 4.6 [mirror 4.6]
-track $t(vdd2) 0.75 [mirror 0.75]
-track $t(top3) 3.655 [mirror 3.655]
-track $t(tail5) 3.655 [mirror 3.655]
-foreach n {3 5} { track $t(sn$n) 4.0 8.455; track $t(snb$n) 5.545 8.8 }
-track $t(sn4) 4.0 7.0
-track $t(snb4) 4.6 8.8
-track $t(saeb4) 3.4 [mirror 3.4]
-track $t(sae4) 3.4 [mirror 3.4]
-track $t(vss6) 0.3 [mirror 0.3]
-track $t(vb) 3.58 $width
-track $t(rdl) 0.29 10.91
-track $t(rdlb) 1.89 12.51
-track $t(wdl) 0.1 10.91
-track $t(wdlb) 0.1 12.49
+track $at(sae1) 4.9 [mirror 4.9]
+track $at(rst) 2.9 [mirror 2.9]
+track $at(xfer) 4.6 [mirror 4.6]
+track $at(vdd2) 0.75 [mirror 0.75]
+track $at(top3) 3.655 [mirror 3.655]
+track $at(tail5) 3.655 [mirror 3.655]
+foreach n {3 5} { track $at(sn$n) 4.0 8.455; track $at(snb$n) 5.545 8.8 }
+track $at(sn4) 4.0 7.0
+track $at(snb4) 4.6 8.8
+track $at(saeb4) 3.4 [mirror 3.4]
+track $at(sae4) 3.4 [mirror 3.4]
+track $at(vss6) 0.3 [mirror 0.3]
+track $at(vb) 3.58 $width
+track $at(rdl) 0.29 10.91
+track $at(rdlb) 1.89 12.51
+track $at(wdl) 0.1 10.91
+track $at(wdlb) 0.1 12.49
 
 # metal4 risers: supplies at both edges, SN and SNB beside the pairs, outputs, strobes
-foreach x [list 0.3 [mirror 0.3]] { riser $x $t(vss0) $row(tie) [list $t(vss0) $t(tail5) $t(vss6)] }
-foreach x [list 0.75 [mirror 0.75]] { riser $x $row(out_p) $row(transfer) [list $t(vdd2) $t(top3)] }
+foreach x [list 0.3 [mirror 0.3]] { riser $x $at(vss0) $row(tie) [list $at(vss0) $at(tail5) $at(vss6)] }
+foreach x [list 0.75 [mirror 0.75]] { riser $x $row(out_p) $row(transfer) [list $at(vdd2) $at(top3)] }
 foreach side {-1 1} {
     set sn [expr {$side < 0 ? "sn" : "snb"}]
-    riser [expr {$middle + $side * 2.4}] $t(sn1) $t(sn6) [list $t(sn1) $t(${sn}3) $t(${sn}4) $t(${sn}5) $t(sn6)]
-    riser [expr {$middle + $side * 3.7}] $t(q0) $t(q2) [list $t(q0) $t(q2)]
-    riser [expr {$middle + $side * 1.9}] $t(nq0) $t(q2) [list $t(nq0) $t(nq1) $t(q2)]
+    riser [expr {$middle + $side * 2.4}] $at(sn1) $at(sn6) [list $at(sn1) $at(${sn}3) $at(${sn}4) $at(${sn}5) $at(sn6)]
+    riser [expr {$middle + $side * 3.7}] $at(q0) $at(q2) [list $at(q0) $at(q2)]
+    riser [expr {$middle + $side * 1.9}] $at(nq0) $at(q2) [list $at(nq0) $at(nq1) $at(q2)]
 }
-riser $middle $t(q0) $t(saeb4) [list $t(q0) $t(q2) $t(saeb4)]
-riser 5.5 $t(sae1) $t(sae4) [list $t(sae1) $t(sae4)]
+riser $middle $at(q0) $at(saeb4) [list $at(q0) $at(q2) $at(saeb4)]
+riser 5.5 $at(sae1) $at(sae4) [list $at(sae1) $at(sae4)]
 
 # ties at both edges, one a row, and a substrate strip above the write mux
 foreach x [list 0.3 [mirror 0.3]] {
@@ -335,7 +333,7 @@ foreach x [list 0.75 [mirror 0.75]] {
         stack $x $row($r) 1 4
     }
 }
-hptap $row(tie) 0.3 [mirror 0.3]
+ptap_row $row(tie) 0.3 [mirror 0.3]
 
 # wells: latch pmos rows, and read mux with transfer pair; the read mux well
 # overhangs the column edge by 0.2 um, where a neighbouring column's well meets it
@@ -363,7 +361,7 @@ foreach side {-1 1} {
 }
 
 
-# ---- Vb generator, one a bank, beside the column; drawn at its own origin
+# vb generator, one a bank, beside the column, drawn at its own origin
 load vbgen -silent
 box values 0 0 0 0
 
@@ -392,23 +390,23 @@ foreach r {bm1 bm2 bm3 bm4} gateside {1 -1 1 -1} sdtrack {b0 b2 b2 b4} gatetrack
     mos ${r}_b2 n 45.86 $row($r) 0.5 2 6
     foreach d {b1 b2} {
         for {set c 0} {$c <= 6} {incr c} {
-            sd ${r}_$d $c $t(${sdtrack}_[expr {$c % 2 ? "pb" : "ns"}])
+            source_drain ${r}_$d $c $at(${sdtrack}_[expr {$c % 2 ? "pb" : "ns"}])
         }
-        gate ${r}_$d $gateside [prop ${r}_$d x] $t(${gatetrack}_nb)
+        gate ${r}_$d $gateside [param ${r}_$d x] $at(${gatetrack}_nb)
     }
     set flip [expr {$r in {bm2 bm3}}]
     for {set c 0} {$c <= 3} {incr c} {
-        sd ${r}_a $c $t(${sdtrack}_[expr {($c + $flip) % 2 ? "vss" : "nb"}])
+        source_drain ${r}_a $c $at(${sdtrack}_[expr {($c + $flip) % 2 ? "vss" : "nb"}])
     }
-    gate ${r}_a $gateside 34.25 $t(${gatetrack}_nb)
+    gate ${r}_a $gateside 34.25 $at(${gatetrack}_nb)
 }
 foreach n {b0 b2 b4} {
-    track $t(${n}_vss) 14.1 54.1
-    track $t(${n}_nb) 30.23 37.82
-    track $t(${n}_ns) 13.2 53.0
-    track $t(${n}_pb) 17.88 50.62
+    track $at(${n}_vss) 14.1 54.1
+    track $at(${n}_nb) 30.23 37.82
+    track $at(${n}_ns) 13.2 53.0
+    track $at(${n}_pb) 17.88 50.62
 }
-foreach n {b1 b3} { track $t(${n}_nb) 22.64 45.86 }
+foreach n {b1 b3} { track $at(${n}_nb) 22.64 45.86 }
 
 # divider and sink resistor: rhigh of one unit length, R4 as six units in series
 set save [box values]
@@ -416,7 +414,7 @@ set unit [magic::gencell_makecell sg13g2::rhigh w 0.5 l 9.5 bar 0 guard 0 vias 0
 set r2 [magic::gencell_makecell sg13g2::rhigh w 0.5 l 6.76 bar 0 guard 0 vias 0 doports 0]
 set r3 [magic::gencell_makecell sg13g2::rhigh w 0.5 l 5.41 bar 0 guard 0 vias 0 doports 0]
 eval "box values $save"
-set rbottom [expr {$t(b0_pb) + 0.8}]
+set rbottom [expr {$at(b0_pb) + 0.8}]
 foreach name {r1 r4a r4b r4c r4d r4e r4f r3 r2} def [list $unit $unit $unit $unit $unit $unit $unit $r3 $r2] \
         l {9.5 9.5 9.5 9.5 9.5 9.5 9.5 5.41 6.76} i {0 1 2 3 4 5 6 7 8} {
     set x [expr {1.2 + 1.4 * $i}]
@@ -432,20 +430,20 @@ proc head {name end} {
 foreach {a b end} {r1 r4a bottom r4b r4c bottom r4d r4e bottom r4f r3 bottom r4a r4b top r4c r4d top r4e r4f top} {
     lassign [head $a $end] xa ya
     lassign [head $b $end] xb yb
-    hwire m1 $ya $xa $xb 0.21
+    wire_across m1 $ya $xa $xb 0.21
 }
-foreach {name end y} [list r1 bottom $t(b0_vss) r3 bottom $t(b0_nb) r2 bottom $t(b0_pb) \
-        r1 top $t(d_vss) r3 top 10.5 r2 top 10.5] {
+foreach {name end y} [list r1 bottom $at(b0_vss) r3 bottom $at(b0_nb) r2 bottom $at(b0_pb) \
+        r1 top $at(d_vss) r3 top 10.5 r2 top 10.5] {
     lassign [head $name $end] x yh
     rect m1 [expr {$x - 0.23}] [expr {$yh - 0.13}] [expr {$x + 0.23}] [expr {$yh + 0.13}]
     via 1 $x $yh
-    vwire m2 $x $yh $y
+    wire_up m2 $x $yh $y
     via 2 $x $y
 }
-track $t(b0_vss) 1.2 14.1
-track $t(b0_nb) 11.0 13.65
-track $t(b0_pb) 12.4 14.6
-track $t(d_vss) 1.2 13.2
+track $at(b0_vss) 1.2 14.1
+track $at(b0_nb) 11.0 13.65
+track $at(b0_pb) 12.4 14.6
+track $at(d_vss) 1.2 13.2
 track 10.5 11.0 12.75
 
 # replica, mirror and eco switch: nmos row below, pmos row (VDDB well) above
@@ -456,25 +454,25 @@ mos m11 p 20.0 $row(d_p) 2.0 0.13 4
 mos m13 p 22.8 $row(d_p) 0.3 0.13 1
 mos m3 p 26.0 $row(d_p) 2.0 2 1
 mos m4 p 29.6 $row(d_p) 2.0 2 1
-sd m10 0 $t(d_q)
-sd m10 1 $t(d_vss)
-sd m14 0 $t(d_q)
-sd m14 1 $t(d_vss)
-gate m10 1 17.0 $t(d_c)
-gate m14 1 21.7 $t(d_a)
-foreach c {0 2 4} { sd m12 $c $t(t_vddb); sd m11 $c $t(t_3) }
-foreach c {1 3} { sd m12 $c $t(t_2); sd m11 $c $t(t_2) }
-sd m13 0 $t(t_2)
-sd m13 1 $t(t_vddb)
-sd m3 0 $t(t_2)
-sd m3 1 $t(t_vddb)
-sd m4 0 $t(t_vddb)
-sd m4 1 $t(t_3)
-gate m12 -1 16.5 $t(d_b)
-gate m11 -1 19.0 $t(d_a)
-gate m13 -1 23.5 $t(d_a)
-gate m3 -1 26.0 $t(d_b)
-gate m4 -1 29.6 $t(d_b)
+source_drain m10 0 $at(d_q)
+source_drain m10 1 $at(d_vss)
+source_drain m14 0 $at(d_q)
+source_drain m14 1 $at(d_vss)
+gate m10 1 17.0 $at(d_c)
+gate m14 1 21.7 $at(d_a)
+foreach c {0 2 4} { source_drain m12 $c $at(t_vddb); source_drain m11 $c $at(t_3) }
+foreach c {1 3} { source_drain m12 $c $at(t_2); source_drain m11 $c $at(t_2) }
+source_drain m13 0 $at(t_2)
+source_drain m13 1 $at(t_vddb)
+source_drain m3 0 $at(t_2)
+source_drain m3 1 $at(t_vddb)
+source_drain m4 0 $at(t_vddb)
+source_drain m4 1 $at(t_3)
+gate m12 -1 16.5 $at(d_b)
+gate m11 -1 19.0 $at(d_a)
+gate m13 -1 23.5 $at(d_a)
+gate m3 -1 26.0 $at(d_b)
+gate m4 -1 29.6 $at(d_b)
 
 # start-up: M6 senses the core current, M5 injects until then, M7-M9 hold SUB
 mos m5 n 27.0 $row(d_n) 0.3 0.5 1
@@ -483,63 +481,63 @@ mos m7 n 34.0 $row(d_n) 0.15 8 1 {polycov 50}
 mos m9 n 41.0 $row(d_n) 0.3 0.5 1
 mos m6 p 34.0 $row(d_p) 2.0 2 1
 mos m8 p 38.0 $row(d_p) 0.3 0.5 1
-sd m5 0 $t(d_q)
-sd m5 1 $t(d_r)
-sd m7 0 $t(d_s)
-sd m7 1 $t(d_vss)
-sd m9 0 $t(d_q)
-sd m9 1 $t(d_vss)
-sd m6 0 $t(t_3)
-sd m6 1 $t(t_vddb)
-sd m8 0 $t(t_3)
-sd m8 1 $t(t_vddb)
-gate m5 1 27.0 $t(d_a)
-gate m7 1 31.0 $t(d_a)
-gate m9 1 41.0 $t(d_c)
-gate m6 -1 34.0 $t(d_b)
-gate m8 -1 38.0 $t(d_c)
-track $t(d_q) 40.0 40.56
-track $t(d_a) 27.0 40.0
-track $t(d_c) 36.5 41.0
-track $t(d_s) 29.81 36.5
-track $t(t_3) 32.81 36.5
-track $t(t_3) 37.56 40.0
-riser 36.5 $t(d_s) $t(t_3) [list $t(d_s) $t(d_c) $t(t_3)]
-riser 40.0 $t(d_q) $t(t_3) [list $t(d_q) $t(d_a) $t(t_3)]
+source_drain m5 0 $at(d_q)
+source_drain m5 1 $at(d_r)
+source_drain m7 0 $at(d_s)
+source_drain m7 1 $at(d_vss)
+source_drain m9 0 $at(d_q)
+source_drain m9 1 $at(d_vss)
+source_drain m6 0 $at(t_3)
+source_drain m6 1 $at(t_vddb)
+source_drain m8 0 $at(t_3)
+source_drain m8 1 $at(t_vddb)
+gate m5 1 27.0 $at(d_a)
+gate m7 1 31.0 $at(d_a)
+gate m9 1 41.0 $at(d_c)
+gate m6 -1 34.0 $at(d_b)
+gate m8 -1 38.0 $at(d_c)
+track $at(d_q) 40.0 40.56
+track $at(d_a) 27.0 40.0
+track $at(d_c) 36.5 41.0
+track $at(d_s) 29.81 36.5
+track $at(t_3) 32.81 36.5
+track $at(t_3) 37.56 40.0
+riser 36.5 $at(d_s) $at(t_3) [list $at(d_s) $at(d_c) $at(t_3)]
+riser 40.0 $at(d_q) $at(t_3) [list $at(d_q) $at(d_a) $at(t_3)]
 
-track $t(d_vss) 14.1 54.1
-track $t(d_q) 15.81 19.0
-track $t(d_q) 20.745 22.0
-track $t(d_q) 26.56 38.27
-track $t(d_r) 27.44 30.23
-track $t(d_a) 0 19.0
-track $t(d_a) 21.7 23.5
-track $t(d_b) 16.5 22.0
-track $t(d_b) 26.0 38.27
-track $t(d_c) 17.0 30.23
-track $t(t_vddb) 14.6 54.55
-track $t(t_2) 12.75 17.01
-track $t(t_2) 19.0 20.51
-track $t(t_2) 22.0 22.545
-track $t(t_2) 24.81 38.27
-track $t(t_3) 13.65 28.5
-track $t(t_3) 30.23 30.79
-track $t(t_vb) 19.0 29.5
+track $at(d_vss) 14.1 54.1
+track $at(d_q) 15.81 19.0
+track $at(d_q) 20.745 22.0
+track $at(d_q) 26.56 38.27
+track $at(d_r) 27.44 30.23
+track $at(d_a) 0 19.0
+track $at(d_a) 21.7 23.5
+track $at(d_b) 16.5 22.0
+track $at(d_b) 26.0 38.27
+track $at(d_c) 17.0 30.23
+track $at(t_vddb) 14.6 54.55
+track $at(t_2) 12.75 17.01
+track $at(t_2) 19.0 20.51
+track $at(t_2) 22.0 22.545
+track $at(t_2) 24.81 38.27
+track $at(t_3) 13.65 28.5
+track $at(t_3) 30.23 30.79
+track $at(t_vb) 19.0 29.5
 
 # risers; the caps' top plates are reached through TopMetal1 tabs above the plates
 set island [expr {$vb_height + 0.55}]
-riser 12.75 10.5 $t(t_2) [list 10.5 $t(t_2)]
-riser 13.2 $t(b0_ns) $t(d_vss) [list $t(b0_ns) $t(b2_ns) $t(b4_ns) $t(d_vss)]
-riser 13.65 $t(b0_nb) $island [list $t(b0_nb) $t(t_3)]
-riser 19.0 $t(d_q) $t(t_vb) [list $t(d_q) $t(d_a) $t(t_2) $t(t_vb)]
-riser 22.0 $t(d_q) $t(t_2) [list $t(d_q) $t(d_b) $t(t_2)]
-riser 29.5 $t(t_vb) $island [list $t(t_vb)]
-riser 30.23 $t(b0_nb) $t(t_3) [list $t(b0_nb) $t(b1_nb) $t(b2_nb) $t(b3_nb) $t(b4_nb) $t(d_r) $t(d_c) $t(t_3)]
-riser 38.27 $t(b0_pb) $t(t_2) [list $t(b0_pb) $t(b2_pb) $t(b4_pb) $t(d_q) $t(d_b) $t(t_2)]
-foreach x {14.1 54.1} { riser $x $t(b0_vss) $row(d_n) [list $t(b0_vss) $t(b2_vss) $t(b4_vss) $t(d_vss)] }
-riser 14.6 $t(b0_pb) $t(t_vddb) [list $t(b0_pb) $t(t_vddb)]
-riser 54.55 $row(d_p) $t(t_vddb) [list $t(t_vddb)]
-stack 28.5 $t(t_3) 3 5
+riser 12.75 10.5 $at(t_2) [list 10.5 $at(t_2)]
+riser 13.2 $at(b0_ns) $at(d_vss) [list $at(b0_ns) $at(b2_ns) $at(b4_ns) $at(d_vss)]
+riser 13.65 $at(b0_nb) $island [list $at(b0_nb) $at(t_3)]
+riser 19.0 $at(d_q) $at(t_vb) [list $at(d_q) $at(d_a) $at(t_2) $at(t_vb)]
+riser 22.0 $at(d_q) $at(t_2) [list $at(d_q) $at(d_b) $at(t_2)]
+riser 29.5 $at(t_vb) $island [list $at(t_vb)]
+riser 30.23 $at(b0_nb) $at(t_3) [list $at(b0_nb) $at(b1_nb) $at(b2_nb) $at(b3_nb) $at(b4_nb) $at(d_r) $at(d_c) $at(t_3)]
+riser 38.27 $at(b0_pb) $at(t_2) [list $at(b0_pb) $at(b2_pb) $at(b4_pb) $at(d_q) $at(d_b) $at(t_2)]
+foreach x {14.1 54.1} { riser $x $at(b0_vss) $row(d_n) [list $at(b0_vss) $at(b2_vss) $at(b4_vss) $at(d_vss)] }
+riser 14.6 $at(b0_pb) $at(t_vddb) [list $at(b0_pb) $at(t_vddb)]
+riser 54.55 $row(d_p) $at(t_vddb) [list $at(t_vddb)]
+stack 28.5 $at(t_3) 3 5
 
 # ties at both ends of each row
 foreach x {14.1 54.1} {
@@ -550,8 +548,8 @@ foreach x {14.1 54.1} {
 }
 # substrate strips in the gate channels, so that no n+ of the multiplier is far from a tie
 foreach n {b1 b3} {
-    hptap $t(${n}_nb) 14.1 54.1
-    foreach x {14.1 54.1} { stack $x $t(${n}_nb) 1 4 }
+    ptap_row $at(${n}_nb) 14.1 54.1
+    foreach x {14.1 54.1} { stack $x $at(${n}_nb) 1 4 }
 }
 foreach x {14.6 54.55} {
     ntap $x [expr {$row(d_p) - 0.8}] [expr {$row(d_p) + 0.8}]
@@ -573,16 +571,16 @@ foreach x {13.6 41.4} tab {13.65 29.5} {
 foreach y {3.0 8.0} { via 4 14.1 $y }
 
 
-# ---- the core: column at the origin, generator beside it with its VB track in line
+# the core: column at the origin, generator beside it with its VB track in line
 load sense_core -silent
 box values 0 0 0 0
 box position 0 0
 getcell sense_column child 0 0
 set gen_x 14.0
-set gen_y [expr {$t(vb) - $t(d_a)}]
+set gen_y [expr {$at(vb) - $at(d_a)}]
 box position [um $gen_x] [um $gen_y]
 getcell vbgen child 0 0
-track $t(vb) $width [expr {$gen_x + 0.5}]
+track $at(vb) $width [expr {$gen_x + 0.5}]
 
 # one ground: the column's edge riser to the generator's VSS plate in metal5
 rect m5 12.35 9.5 [expr {$gen_x + 1.0}] 10.5
@@ -593,22 +591,22 @@ proc port_label {name layer x y} { pin $name $layer $x $y; port make }
 for {set k 0} {$k < 4} {incr k} {
     port_label BL$k m2 [bl $k] [expr {$height - 0.2}]
     port_label BLB$k m2 [blb $k] [expr {$height - 0.2}]
-    port_label RSELB$k m3 0.2 $t(rselb$k)
-    port_label WSEL$k m3 0.2 $t(wsel$k)
+    port_label RSELB$k m3 0.2 $at(rselb$k)
+    port_label WSEL$k m3 0.2 $at(wsel$k)
 }
-foreach {name layer x y} [list WDL m3 0.2 $t(wdl)  WDLB m3 0.2 $t(wdlb)  RST m3 3.0 $t(rst) \
-        XFER m3 4.7 $t(xfer)  SAE m3 5.0 $t(sae1)  Q m3 2.0 $t(q0)  QB m3 [mirror 2.0] $t(q0) \
-        VB m3 13.4 $t(vb)  VDD m4 0.75 10.0  VSS m4 0.3 10.0 \
-        ECO m3 [expr {$gen_x + 22.6}] [expr {$gen_y + $t(d_a)}] \
+foreach {name layer x y} [list WDL m3 0.2 $at(wdl)  WDLB m3 0.2 $at(wdlb)  RST m3 3.0 $at(rst) \
+        XFER m3 4.7 $at(xfer)  SAE m3 5.0 $at(sae1)  Q m3 2.0 $at(q0)  QB m3 [mirror 2.0] $at(q0) \
+        VB m3 13.4 $at(vb)  VDD m4 0.75 10.0  VSS m4 0.3 10.0 \
+        ECO m3 [expr {$gen_x + 22.6}] [expr {$gen_y + $at(d_a)}] \
         VTAP m4 [expr {$gen_x + 13.65}] [expr {$gen_y + 5.0}] \
         VDDB m4 [expr {$gen_x + 14.6}] [expr {$gen_y + 5.0}]] {
     port_label $name $layer $x $y
 }
 foreach {name layer x y} [list SN m4 [expr {$middle - 2.4}] 10.0  SNB m4 [expr {$middle + 2.4}] 10.0 \
-        RDL m3 0.4 $t(rdl)  RDLB m3 [mirror 0.4] $t(rdlb) \
-        xvb.sub m4 [expr {$gen_x + 40.0}] [expr {$gen_y + $t(d_a)}] \
-        xvb.pb m4 [expr {$gen_x + 38.27}] [expr {$gen_y + $t(d_b)}] \
-        xvb.nb m4 [expr {$gen_x + 30.23}] [expr {$gen_y + $t(d_c)}]] {
+        RDL m3 0.4 $at(rdl)  RDLB m3 [mirror 0.4] $at(rdlb) \
+        xvb.sub m4 [expr {$gen_x + 40.0}] [expr {$gen_y + $at(d_a)}] \
+        xvb.pb m4 [expr {$gen_x + 38.27}] [expr {$gen_y + $at(d_b)}] \
+        xvb.nb m4 [expr {$gen_x + 30.23}] [expr {$gen_y + $at(d_c)}]] {
     pin $name $layer $x $y
 }
 

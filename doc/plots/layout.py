@@ -1,6 +1,7 @@
-# Picture of the drawn sense core, from the GDS that make layout writes.
 # klayout -zz -r doc/plots/layout.py -rd gds=build/layout/sense_core.gds -rd png=doc/plots/layout.png
 import os
+import struct
+import zlib
 
 import pya
 
@@ -17,4 +18,12 @@ for layer in view.each_layer():
         layer.visible = False
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 760)
+view.save_image(png, 1000, 543)
+
+# say in the file what made it: a tEXt chunk after the header chunk
+with open(png, "rb") as stream:
+    image = stream.read()
+text = b"Software\0doc/plots/layout.py from " + os.path.basename(gds).encode()
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+with open(png, "wb") as stream:
+    stream.write(image[:33] + chunk + image[33:])
