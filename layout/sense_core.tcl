@@ -474,7 +474,10 @@ gate m13 -1 23.5 $at(d_a)
 gate m3 -1 26.0 $at(d_b)
 gate m4 -1 29.6 $at(d_b)
 
-# start-up: M6 senses the core current, M5 injects until then, M7-M9 hold SUB
+# start-up, one group: M5 injects from PB into NB while SUB is high; M6 mirrors the core current
+# into ON, M8 and M9 turn ON into SUB, and M7, gated by SUB, is the weak keeper on ON
+set on_riser 36.5
+set sub_riser 40.0
 mos m5 n 27.0 $row(d_n) 0.3 0.5 1
 # a narrow long gate: its contact is shortened to keep clear of the diffusion contacts
 mos m7 n 34.0 $row(d_n) 0.15 8 1 {polycov 50}
@@ -496,20 +499,20 @@ gate m7 1 31.0 $at(d_a)
 gate m9 1 41.0 $at(d_c)
 gate m6 -1 34.0 $at(d_b)
 gate m8 -1 38.0 $at(d_c)
-track $at(d_q) 40.0 40.56
-track $at(d_a) 27.0 40.0
-track $at(d_c) 36.5 41.0
-track $at(d_s) 29.81 36.5
-track $at(t_3) 32.81 36.5
-track $at(t_3) 37.56 40.0
-riser 36.5 $at(d_s) $at(t_3) [list $at(d_s) $at(d_c) $at(t_3)]
-riser 40.0 $at(d_q) $at(t_3) [list $at(d_q) $at(d_a) $at(t_3)]
+track $at(d_q) 26.56 38.27
+track $at(d_r) 27.44 30.23
+track $at(d_q) $sub_riser 40.56
+track $at(d_a) 27.0 $sub_riser
+track $at(d_c) $on_riser 41.0
+track $at(d_s) 29.81 $on_riser
+track $at(t_3) 32.81 $on_riser
+track $at(t_3) 37.56 $sub_riser
+riser $on_riser $at(d_s) $at(t_3) [list $at(d_s) $at(d_c) $at(t_3)]
+riser $sub_riser $at(d_q) $at(t_3) [list $at(d_q) $at(d_a) $at(t_3)]
 
 track $at(d_vss) 14.1 54.1
 track $at(d_q) 15.81 19.0
 track $at(d_q) 20.745 22.0
-track $at(d_q) 26.56 38.27
-track $at(d_r) 27.44 30.23
 track $at(d_a) 0 19.0
 track $at(d_a) 21.7 23.5
 track $at(d_b) 16.5 22.0
@@ -604,7 +607,7 @@ foreach {name layer x y} [list WDL m3 0.2 $at(wdl)  WDLB m3 0.2 $at(wdlb)  RST m
 }
 foreach {name layer x y} [list SN m4 [expr {$middle - 2.4}] 10.0  SNB m4 [expr {$middle + 2.4}] 10.0 \
         RDL m3 0.4 $at(rdl)  RDLB m3 [mirror 0.4] $at(rdlb) \
-        xvb.sub m4 [expr {$gen_x + 40.0}] [expr {$gen_y + $at(d_a)}] \
+        xvb.sub m4 [expr {$gen_x + $sub_riser}] [expr {$gen_y + $at(d_a)}] \
         xvb.pb m4 [expr {$gen_x + 38.27}] [expr {$gen_y + $at(d_b)}] \
         xvb.nb m4 [expr {$gen_x + 30.23}] [expr {$gen_y + $at(d_c)}]] {
     pin $name $layer $x $y
