@@ -155,16 +155,19 @@ load sense_column -silent
 box values 0 0 0 0
 
 # rows from the bottom: latch outputs (n, p), latch core (p, n), preamp (n, p), read mux, write mux;
-# tracks of the rows on both sides of a channel are kept apart where their stubs could meet
+# tracks of the rows on both sides of a channel are kept apart where their stubs could meet.
+# The pairs' drain channels put TOP or TAIL between SN and SNB, in opposite orders, and ground
+# tracks keep the strobes off them, so that no edge couples more into one sense node than the
+# other: unequal coupling is an offset that only the extracted latch shows.
 set top [channel 0.3 {vss0 nq0 q0}]
 set row(out_n) [above $top 1.2]
 set top [channel [below $row(out_n) 1.2] {sae1 sn1 nq1}]
 set row(out_p) [above $top 1.0]
-set top [channel [below $row(out_p) 1.0] {vdd2 q2 - top3 sn3 snb3}]
+set top [channel [below $row(out_p) 1.0] {vdd2 q2 - snb3 top3 sn3}]
 set row(core_p) [above $top 2.0]
-set top [channel [below $row(core_p) 2.0] {saeb4 sn4 snb4 sae4}]
+set top [channel [below $row(core_p) 2.0] {saeb4 shield4 sn4 snb4 shield4b sae4}]
 set row(core_n) [above $top 2.0]
-set top [channel [below $row(core_n) 2.0] {tail5 sn5 snb5 - rst xfer}]
+set top [channel [below $row(core_n) 2.0] {snb5 tail5 sn5 shield5 - rst xfer}]
 set row(switch) [above $top 1.0]
 set top [channel [below $row(switch) 1.0] {vss6 sn6 - dl vb}]
 set row(transfer) [above $top 2.0]
@@ -295,8 +298,13 @@ track $at(xfer) 4.6 [mirror 4.6]
 track $at(vdd2) 0.75 [mirror 0.75]
 track $at(top3) 3.655 [mirror 3.655]
 track $at(tail5) 3.655 [mirror 3.655]
-foreach n {3 5} { track $at(sn$n) 4.0 8.455; track $at(snb$n) 5.545 8.8 }
-track $at(sn4) 4.0 7.0
+# ground tracks between SN, SNB and the strobes
+foreach n {4 4b 5} { track $at(shield$n) 0.3 [mirror 0.3] }
+
+# SN and SNB tracks of equal length, mirror images of each other, so that the strobes and the
+# latch's own nodes couple equally into both; the extra lengths carry no via
+foreach n {3 5} { track $at(sn$n) 4.0 8.455; track $at(snb$n) 4.345 8.8 }
+track $at(sn4) 4.0 8.2
 track $at(snb4) 4.6 8.8
 track $at(saeb4) 3.4 [mirror 3.4]
 track $at(sae4) 3.4 [mirror 3.4]
@@ -308,7 +316,9 @@ track $at(wdl) 0.1 10.91
 track $at(wdlb) 0.1 12.49
 
 # metal4 risers: supplies at both edges, SN and SNB beside the pairs, outputs, strobes
-foreach x [list 0.3 [mirror 0.3]] { riser $x $at(vss0) $row(tie) [list $at(vss0) $at(tail5) $at(vss6)] }
+foreach x [list 0.3 [mirror 0.3]] {
+    riser $x $at(vss0) $row(tie) [list $at(vss0) $at(shield4) $at(shield4b) $at(tail5) $at(shield5) $at(vss6)]
+}
 foreach x [list 0.75 [mirror 0.75]] { riser $x $row(out_p) $row(transfer) [list $at(vdd2) $at(top3)] }
 foreach side {-1 1} {
     set sn [expr {$side < 0 ? "sn" : "snb"}]
@@ -317,7 +327,7 @@ foreach side {-1 1} {
     riser [expr {$middle + $side * 1.9}] $at(nq0) $at(q2) [list $at(nq0) $at(nq1) $at(q2)]
 }
 riser $middle $at(q0) $at(saeb4) [list $at(q0) $at(q2) $at(saeb4)]
-riser 5.5 $at(sae1) $at(sae4) [list $at(sae1) $at(sae4)]
+foreach x [list 5.5 [mirror 5.5]] { riser $x $at(sae1) $at(sae4) [list $at(sae1) $at(sae4)] }
 
 # ties at both edges, one a row, and a substrate strip above the write mux
 foreach x [list 0.3 [mirror 0.3]] {
@@ -579,7 +589,7 @@ load sense_core -silent
 box values 0 0 0 0
 box position 0 0
 getcell sense_column child 0 0
-set gen_x 14.0
+set gen_x 16.0
 set gen_y [expr {$at(vb) - $at(d_a)}]
 box position [um $gen_x] [um $gen_y]
 getcell vbgen child 0 0
