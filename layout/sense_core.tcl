@@ -41,6 +41,8 @@ proc stack {x y from to} {
 # gates are contacted on both sides in metal1 only, and every via is drawn here
 array set device {}
 array set generated {}
+# gate contacts 0.24 um off the diffusion, not the kit's 0.22: at 0.3 um fingers its metal1
+# would sit 0.16 um from the contacts' metal1
 set gatespace 0.24
 proc mos {name kind x y finger l nf {extra {}}} {
     global device generated gatespace
@@ -50,12 +52,14 @@ proc mos {name kind x y finger l nf {extra {}}} {
         set generated($key) [magic::gencell_makecell sg13g2::sg13_lv_${kind}mos w $finger l $l nf $nf \
             topc 1 botc 1 conn_gates [expr {$nf > 1}] viasrc 0 viadrn 0 viagate 0 doports 0 guard 0 \
             gate_to_polycont $gatespace {*}$extra]
+        # the generator leaves the box in the new cell
         eval "box values $save"
     }
     box position [um $x] [um $y]
     getcell $generated($key) child 0 0
     identify $name
     set gap $gatespace
+    # the generator moves the gate contact out on a short gate over a narrower finger
     if {$finger < 0.3 && $l < 0.3} { set gap [expr {$gap + (0.3 - $finger) / 2.0}] }
     set device($name) [dict create x $x y $y finger $finger nf $nf pitch [expr {$l + 0.38}] \
         gate [expr {$finger / 2.0 + $gap}]]
@@ -139,10 +143,11 @@ proc below {y finger} { global gatespace; return [expr {$y + $finger / 2.0 + $ga
 
 # pitch-matched column: four bit-line pairs
 #
-# column pitch 3.2 um: a thin 6T under logic rules (pass gate 0.30/0.13, pull-down 0.45/0.13,
-# pull-up 0.15/0.13) spans two pull-down actives, two pull-up actives in the middle well,
-# 0.31 um of well spacing on each side of both well edges and 0.21 um of active spacing,
-# about 3.16 um across the word line; its row pitch is 1.10 um
+# column pitch 3.2 um, the width of a thin 6T under logic rules (pass gate 0.30/0.13, pull-down
+# 0.45/0.13, pull-up 0.15/0.13) across its word line: two pull-down actives (0.45), two pull-up
+# actives at their contacts (0.30), 0.31 um from each well edge to the actives on both sides,
+# and 0.21 um between the pull-ups and to the next cell, 3.16 um in all; its row pitch is
+# 1.10 um, two contacted poly pitches, as the bit-line estimate takes it
 set pitch 3.2
 set width [expr {4 * $pitch}]
 set middle [expr {$width / 2.0}]
@@ -155,8 +160,8 @@ load sense_column -silent
 box values 0 0 0 0
 
 # rows from the bottom: latch outputs (n, p), latch core (p, n), preamp (n, p), read mux, write mux;
-# tracks of the rows on both sides of a channel are kept apart where their stubs could meet.
-# The pairs' drain channels put TOP or TAIL between SN and SNB, in opposite orders, and ground
+# tracks of the rows on both sides of a channel are kept apart where their stubs could meet;
+# the pairs' drain channels put TOP or TAIL between SN and SNB, in opposite orders, and ground
 # tracks keep the strobes off them, so that no edge couples more into one sense node than the
 # other: unequal coupling is an offset that only the extracted latch shows.
 set top [channel 0.3 {vss0 nq0 q0}]
@@ -418,7 +423,8 @@ foreach n {b0 b2 b4} {
 }
 foreach n {b1 b3} { track $at(${n}_nb) 22.64 45.86 }
 
-# divider and sink resistor: rhigh of one unit length, R4 as six units in series
+# divider and sink resistor: rhigh of one unit length, R4 as six units in series, so that R1
+# and R4 share one drawn unit
 set save [box values]
 set unit [magic::gencell_makecell sg13g2::rhigh w 0.5 l 9.5 bar 0 guard 0 vias 0 doports 0]
 set r2 [magic::gencell_makecell sg13g2::rhigh w 0.5 l 6.76 bar 0 guard 0 vias 0 doports 0]
