@@ -10,7 +10,7 @@ import measure
 
 STARTS = ("slow", "fast", "zero")
 NAMES = ["v(eco)", "i(vvddb_slow)"] + [f"v({node}_{start})" for start in STARTS for node in ("vddb", "vb", "vtap")] \
-    + [f"v(x{start}.xvb.sub)" for start in STARTS]
+    + [f"sub_{start}" for start in STARTS]
 TOLERANCE = 2e-3                 # VB settled within 2 mV of its final level
 SOURCE_GATE = (0.15, 0.60)       # VTAP - VB of a conducting replica
 STARTUP_OFF = 0.1                # start-up node under this: the injector is off
@@ -43,7 +43,7 @@ def start_time(wave, start, vdd, stop, final):
     if up is None or up >= stop:
         raise measure.MeasureError(f"the supply of the {start} start does not reach 95 % before {stop:.4g} s")
     gate = mean(wave, f"v(vtap_{start})", time[-1] - SPAN, time[-1]) - mean(wave, f"v(vb_{start})", time[-1] - SPAN, time[-1])
-    startup = mean(wave, f"v(x{start}.xvb.sub)", time[-1] - SPAN, time[-1])
+    startup = mean(wave, f"sub_{start}", time[-1] - SPAN, time[-1])
     if not (SOURCE_GATE[0] <= gate <= SOURCE_GATE[1] and startup < STARTUP_OFF):
         print(f"{start} start not in its working state: VTAP - VB {gate:.3f} V, start-up node {startup:.3f} V")
         return None

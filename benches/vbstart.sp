@@ -51,11 +51,15 @@ save v(eco) i(VVDDB_SLOW)
 + v(vddb_fast) v(vb_fast) v(vtap_fast) v(xfast.xvb.sub)
 + v(vddb_zero) v(vb_zero) v(vtap_zero) v(xzero.xvb.sub)
 tran 2n 118u 0 10n
+* the start-up nodes by names of their own: the extracted core renames inner nets
+let sub_slow = v(xslow.xvb.sub)
+let sub_fast = v(xfast.xvb.sub)
+let sub_zero = v(xzero.xvb.sub)
 set wr_singlescale
 set wr_vecnames
 wrdata vbstart.txt v(eco) i(VVDDB_SLOW)
-+ v(vddb_slow) v(vb_slow) v(vtap_slow) v(xslow.xvb.sub)
-+ v(vddb_fast) v(vb_fast) v(vtap_fast) v(xfast.xvb.sub)
-+ v(vddb_zero) v(vb_zero) v(vtap_zero) v(xzero.xvb.sub)
++ v(vddb_slow) v(vb_slow) v(vtap_slow) sub_slow
++ v(vddb_fast) v(vb_fast) v(vtap_fast) sub_fast
++ v(vddb_zero) v(vb_zero) v(vtap_zero) sub_zero
 .endc
 .end

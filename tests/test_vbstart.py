@@ -32,7 +32,7 @@ def run(tmp_path, taus=None, startup=None, gate=None, eco_tau=100e-9, fast_tau=3
         columns[f"v(vddb_{start})"] = supply[start]
         columns[f"v(vb_{start})"] = vb
         columns[f"v(vtap_{start})"] = tap
-        columns[f"v(x{start}.xvb.sub)"] = np.full_like(time, startup[start])
+        columns[f"sub_{start}"] = np.full_like(time, startup[start])
     for name in drop:
         del columns[name]
     waves.write(tmp_path / "v.txt", columns)
@@ -82,7 +82,7 @@ def test_missing_start_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         run(tmp_path, drop=["v(vb_zero)"])
     with pytest.raises(measure.MeasureError):
-        run(tmp_path, drop=["v(xfast.xvb.sub)"])
+        run(tmp_path, drop=["sub_fast"])
 
 
 def test_supply_that_never_comes_up_fails(tmp_path):
@@ -92,7 +92,7 @@ def test_supply_that_never_comes_up_fails(tmp_path):
         columns[f"v(vddb_{start})"] = np.full_like(time, VDD if start != "fast" else 0.9 * VDD)
         columns[f"v(vb_{start})"] = np.full_like(time, 0.67)
         columns[f"v(vtap_{start})"] = np.full_like(time, 0.98)
-        columns[f"v(x{start}.xvb.sub)"] = np.zeros_like(time)
+        columns[f"sub_{start}"] = np.zeros_like(time)
     waves.write(tmp_path / "v.txt", columns)
     with pytest.raises(measure.MeasureError):
         vbstart.figures(tmp_path / "v.txt", VDD)
