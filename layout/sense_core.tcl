@@ -388,11 +388,13 @@ set top [channel [below $row(bm2) 0.5] {b2_vss b2_nb b2_ns b2_pb}]
 set row(bm3) [above $top 0.5]
 set top [channel [below $row(bm3) 0.5] {b3_nb}]
 set row(bm4) [above $top 0.5]
-set top [channel [below $row(bm4) 0.5] {b4_vss b4_nb b4_ns b4_pb - d_vss d_q d_r d_s}]
+set top [channel [below $row(bm4) 0.5] {b4_vss b4_nb b4_ns b4_pb - d_vss d_q d_r}]
 set row(d_n) [above $top 0.5]
 set top [channel [below $row(d_n) 0.5] {d_a d_b d_c}]
 set row(d_p) [above $top 2.5]
-set top [channel [below $row(d_p) 2.5] {t_vddb t_2 t_3 t_vb}]
+set top [channel [below $row(d_p) 2.5] {t_vddb t_2 t_3 t_vb t_level}]
+set row(pull) [above $top 0.5]
+set top [channel [below $row(pull) 0.5] {u_vss u_vb u_tie}]
 set vb_width 55.0
 set vb_height 27.2
 
@@ -467,9 +469,9 @@ mos m10 n 17.0 $row(d_n) 0.5 2 1
 mos m14 n 21.0 $row(d_n) 0.15 0.13 1
 mos m12 p 16.5 $row(d_p) 2.5 0.13 4
 mos m11 p 20.0 $row(d_p) 2.0 0.13 4
-mos m13 p 22.8 $row(d_p) 0.3 0.13 1
-mos m3 p 26.0 $row(d_p) 2.0 2 1
-mos m4 p 29.6 $row(d_p) 2.0 2 1
+mos m13 p 23.75 $row(d_p) 0.3 0.13 1
+mos m3 p 26.25 $row(d_p) 2.0 2 1
+mos m4 p 29.85 $row(d_p) 2.0 2 1
 source_drain m10 0 $at(d_q)
 source_drain m10 1 $at(d_vss)
 source_drain m14 0 $at(d_q)
@@ -486,61 +488,74 @@ source_drain m4 0 $at(t_vddb)
 source_drain m4 1 $at(t_3)
 gate m12 -1 16.5 $at(d_b)
 gate m11 -1 19.0 $at(d_a)
-gate m13 -1 23.5 $at(d_a)
-gate m3 -1 26.0 $at(d_b)
-gate m4 -1 29.6 $at(d_b)
+gate m13 -1 24.45 $at(d_a)
+gate m3 -1 26.25 $at(d_b)
+gate m4 -1 29.85 $at(d_b)
 
-# start-up, one group: M5 injects from PB into NB while SUB is high; M6 mirrors the core current
-# into ON, M8 and M9 turn ON into SUB, and M7, gated by SUB, is the weak keeper on ON
-set on_riser 36.5
-set sub_riser 40.0
+# start-up: M5 injects from PB into NB while SUB is high; M7, a sixth of M1, outruns the weak M6
+# and pulls SUB down once the core carries current
 mos m5 n 27.0 $row(d_n) 0.3 0.5 1
-# a narrow long gate: its contact is shortened to keep clear of the diffusion contacts
-mos m7 n 34.0 $row(d_n) 0.15 8 1 {polycov 50}
-mos m9 n 41.0 $row(d_n) 0.3 0.5 1
-mos m6 p 34.0 $row(d_p) 2.0 2 1
-mos m8 p 38.0 $row(d_p) 0.3 0.5 1
+mos m7 n 32.0 $row(d_n) 0.5 2 2
+# narrow long gates: their contacts are shortened to keep clear of the diffusion contacts
+mos m6 p 42.0 $row(d_p) 0.15 20 1 {polycov 50}
 source_drain m5 0 $at(d_q)
 source_drain m5 1 $at(d_r)
-source_drain m7 0 $at(d_s)
-source_drain m7 1 $at(d_vss)
-source_drain m9 0 $at(d_q)
-source_drain m9 1 $at(d_vss)
-source_drain m6 0 $at(t_3)
-source_drain m6 1 $at(t_vddb)
-source_drain m8 0 $at(t_3)
-source_drain m8 1 $at(t_vddb)
+foreach c {0 2} { source_drain m7 $c $at(d_vss) }
+source_drain m7 1 $at(d_a)
+source_drain m6 0 $at(t_vddb)
+source_drain m6 1 $at(d_a)
 gate m5 1 27.0 $at(d_a)
-gate m7 1 31.0 $at(d_a)
-gate m9 1 41.0 $at(d_c)
-gate m6 -1 34.0 $at(d_b)
-gate m8 -1 38.0 $at(d_c)
+gate m7 -1 32.0 $at(d_r)
+gate m6 -1 42.0 $at(d_c)
 track $at(d_q) 26.56 38.27
-track $at(d_r) 27.44 30.23
-track $at(d_q) $sub_riser 40.56
-track $at(d_a) 27.0 $sub_riser
-track $at(d_c) $on_riser 41.0
-track $at(d_s) 29.81 $on_riser
-track $at(t_3) 32.81 $on_riser
-track $at(t_3) 37.56 $sub_riser
-riser $on_riser $at(d_s) $at(t_3) [list $at(d_s) $at(d_c) $at(t_3)]
-riser $sub_riser $at(d_q) $at(t_3) [list $at(d_q) $at(d_a) $at(t_3)]
+track $at(d_r) 27.44 32.0
+track $at(d_a) 27.0 [column m6 1]
+
+# vb pull-down: M8, half of the replica M11 and beside it on its gate bar, against M9 gives LEVEL;
+# M15 and M16 turn it into PULL, the gate of M17; the long nmos take a row of their own
+mos m8 p 22.23 $row(d_p) 2.0 0.13 2
+mos m15 p 53.3 $row(d_p) 0.3 0.13 1
+mos m9 n 24.0 $row(pull) 0.15 16 1 {polycov 50}
+mos m16 n 33.5 $row(pull) 0.15 0.13 1
+mos m17 n 39.5 $row(pull) 0.5 8 1
+foreach c {0 2} { source_drain m8 $c $at(t_3) }
+source_drain m8 1 $at(t_level)
+source_drain m15 0 $at(t_vb)
+source_drain m15 1 $at(t_3)
+source_drain m9 0 $at(u_vss)
+source_drain m9 1 $at(t_level)
+source_drain m16 0 $at(u_vss)
+source_drain m16 1 $at(t_vb)
+source_drain m17 0 $at(u_vss)
+source_drain m17 1 $at(u_vb)
+wire_across m1 [gate_y m11 -1] [gate_x m11 3] [gate_x m8 0] 0.21
+gate m15 1 54.0 $at(t_level)
+gate m9 -1 30.5 $at(t_3)
+gate m16 -1 34.2 $at(t_level)
+gate m17 -1 39.5 $at(t_vb)
+track $at(t_vb) [column m16 1] [column m15 0]
+track $at(t_level) [column m8 1] 54.0
+track $at(u_vss) 14.1 54.1
+track $at(u_vb) 29.5 [column m17 1]
+# M15's source from the bottom plate of C2 above it
+track $at(t_3) [column m15 1] [expr {[column m15 1] + 0.6}]
+stack [column m15 1] $at(t_3) 3 5
 
 track $at(d_vss) 14.1 54.1
 track $at(d_q) 15.81 19.0
 track $at(d_q) 20.745 22.0
 track $at(d_a) 0 19.0
-track $at(d_a) 21.7 23.5
+track $at(d_a) 21.7 24.45
 track $at(d_b) 16.5 22.0
-track $at(d_b) 26.0 38.27
-track $at(d_c) 17.0 30.23
+track $at(d_b) 26.25 38.27
+track $at(d_c) 17.0 42.0
 track $at(t_vddb) 14.6 54.55
 track $at(t_2) 12.75 17.01
 track $at(t_2) 19.0 20.51
-track $at(t_2) 22.0 22.545
-track $at(t_2) 24.81 38.27
+track $at(t_2) 22.0 23.495
+track $at(t_2) 25.06 38.27
 track $at(t_3) 13.65 28.5
-track $at(t_3) 30.23 30.79
+track $at(t_3) 30.23 31.04
 track $at(t_vb) 19.0 29.5
 
 # risers; the caps' top plates are reached through TopMetal1 tabs above the plates
@@ -550,25 +565,26 @@ riser 13.2 $at(b0_ns) $at(d_vss) [list $at(b0_ns) $at(b2_ns) $at(b4_ns) $at(d_vs
 riser 13.65 $at(b0_nb) $island [list $at(b0_nb) $at(t_3)]
 riser 19.0 $at(d_q) $at(t_vb) [list $at(d_q) $at(d_a) $at(t_2) $at(t_vb)]
 riser 22.0 $at(d_q) $at(t_2) [list $at(d_q) $at(d_b) $at(t_2)]
-riser 29.5 $at(t_vb) $island [list $at(t_vb)]
+riser 29.5 $at(t_vb) $island [list $at(t_vb) $at(u_vb)]
 riser 30.23 $at(b0_nb) $at(t_3) [list $at(b0_nb) $at(b1_nb) $at(b2_nb) $at(b3_nb) $at(b4_nb) $at(d_r) $at(d_c) $at(t_3)]
 riser 38.27 $at(b0_pb) $at(t_2) [list $at(b0_pb) $at(b2_pb) $at(b4_pb) $at(d_q) $at(d_b) $at(t_2)]
-foreach x {14.1 54.1} { riser $x $at(b0_vss) $row(d_n) [list $at(b0_vss) $at(b2_vss) $at(b4_vss) $at(d_vss)] }
+foreach x {14.1 54.1} { riser $x $at(b0_vss) $at(u_tie) [list $at(b0_vss) $at(b2_vss) $at(b4_vss) $at(d_vss) $at(u_vss)] }
 riser 14.6 $at(b0_pb) $at(t_vddb) [list $at(b0_pb) $at(t_vddb)]
 riser 54.55 $row(d_p) $at(t_vddb) [list $at(t_vddb)]
 stack 28.5 $at(t_3) 3 5
 
 # ties at both ends of each row
 foreach x {14.1 54.1} {
-    foreach r {bm1 bm2 bm3 bm4 d_n} {
+    foreach r {bm1 bm2 bm3 bm4 d_n pull} {
         ptap $x [expr {$row($r) - 0.4}] [expr {$row($r) + 0.4}]
         stack $x $row($r) 1 4
     }
 }
-# substrate strips in the gate channels, so that no n+ of the multiplier is far from a tie
-foreach n {b1 b3} {
-    ptap_row $at(${n}_nb) 14.1 54.1
-    foreach x {14.1 54.1} { stack $x $at(${n}_nb) 1 4 }
+# substrate strips in the multiplier's gate channels and above the pull-down row, so that no n+
+# is far from a tie
+foreach y [list $at(b1_nb) $at(b3_nb) $at(u_tie)] {
+    ptap_row $y 14.1 54.1
+    foreach x {14.1 54.1} { stack $x $y 1 4 }
 }
 foreach x {14.6 54.55} {
     ntap $x [expr {$row(d_p) - 0.8}] [expr {$row(d_p) + 0.8}]
@@ -623,7 +639,7 @@ foreach {name layer x y} [list WDL m3 0.2 $at(wdl)  WDLB m3 0.2 $at(wdlb)  RST m
 }
 foreach {name layer x y} [list SN m4 [expr {$middle - 2.4}] 10.0  SNB m4 [expr {$middle + 2.4}] 10.0 \
         RDL m3 0.4 $at(rdl)  RDLB m3 [mirror 0.4] $at(rdlb) \
-        xvb.sub m4 [expr {$gen_x + $sub_riser}] [expr {$gen_y + $at(d_a)}] \
+        xvb.sub m3 [expr {$gen_x + 45.0}] [expr {$gen_y + $at(d_a)}] \
         xvb.pb m4 [expr {$gen_x + 38.27}] [expr {$gen_y + $at(d_b)}] \
         xvb.nb m4 [expr {$gen_x + 30.23}] [expr {$gen_y + $at(d_c)}]] {
     pin $name $layer $x $y
