@@ -37,8 +37,8 @@ proc stack {x y from to} {
     }
 }
 
-# devices from the kit's generators, placed by the centre of their diffusion;
-# gates are contacted on both sides in metal1 only, and every via is drawn here
+# devices from the kit's generators, placed by the centre of their diffusion; gates are contacted
+# in metal1 only, on both sides unless the extra arguments turn one off, and every via is drawn here
 array set device {}
 array set generated {}
 # gate contacts 0.24 um off the diffusion, not the kit's 0.22: at 0.3 um fingers its metal1
@@ -63,7 +63,8 @@ proc mos {name kind x y finger l nf {extra {}}} {
     if {$finger < 0.3 && $l < 0.3} { set gap [expr {$gap + (0.3 - $finger) / 2.0}] }
     set device($name) [dict create x $x y $y finger $finger nf $nf pitch [expr {$l + 0.38}] \
         gate [expr {$finger / 2.0 + $gap}]]
-    foreach side {1 -1} {
+    foreach side {1 -1} contact {topc botc} {
+        if {[dict exists $extra $contact] && ![dict get $extra $contact]} { continue }
         wire_across m1 [gate_y $name $side] [expr {[gate_x $name 0] - 0.3}] [expr {[gate_x $name [expr {$nf - 1}]] + 0.3}] 0.21
     }
 }
@@ -161,18 +162,18 @@ box values 0 0 0 0
 
 # rows from the bottom: latch outputs (n, p), latch core (p, n), preamp (n, p), read mux, write mux;
 # tracks of the rows on both sides of a channel are kept apart where their stubs could meet;
-# the pairs' drain channels put TOP or TAIL between SN and SNB, in opposite orders, and ground
-# tracks keep the strobes off them, so that no edge couples more into one sense node than the
-# other: unequal coupling is an offset that only the extracted latch shows.
+# the pairs' drain channels put TOP or TAIL between SN and SNB, in opposite orders, ground tracks
+# keep SAE and SAEB off them and a wide space keeps RST off SN, so that no edge couples more into
+# one sense node than the other: unequal coupling is an offset that only the extracted latch shows.
 set top [channel 0.3 {vss0 nq0 q0}]
 set row(out_n) [above $top 1.2]
 set top [channel [below $row(out_n) 1.2] {sae1 sn1 nq1}]
 set row(out_p) [above $top 1.0]
 set top [channel [below $row(out_p) 1.0] {vdd2 q2 - snb3 top3 sn3}]
 set row(core_p) [above $top 2.0]
-set top [channel [below $row(core_p) 2.0] {saeb4 shield4 sn4 snb4 shield4b sae4}]
+set top [channel [below $row(core_p) 2.0] {saeb4 shield4 sn4 - snb4 shield4b sae4}]
 set row(core_n) [above $top 2.0]
-set top [channel [below $row(core_n) 2.0] {snb5 tail5 sn5 shield5 - rst xfer}]
+set top [channel [below $row(core_n) 2.0] {snb5 tail5 sn5 - - - rst xfer}]
 set row(switch) [above $top 1.0]
 set top [channel [below $row(switch) 1.0] {vss6 sn6 - dl vb}]
 set row(transfer) [above $top 2.0]
@@ -233,12 +234,13 @@ foreach {side switch reset} {-1 switch reset 1 switchb resetb} {
 }
 
 # latch core: cross-coupled pairs common-centroid a b b a (a drives SN, b drives SNB),
-# header and tail split in two at the ends; drains on the outer column of each device
+# header and tail split in two at the ends; drains on the outer column of each device, gates
+# contacted on the gate channel's side only, which keeps SN and SNB bars off each other's drains
 foreach {name offset drain gatenet} {a1 -1.8 sn snb4 b1 -0.6 snb sn4 b2 0.6 snb sn4 a2 1.8 sn snb4} {
     set x [expr {$middle + $offset}]
     set outer [expr {$offset < 0 ? 0 : 1}]
-    mos pair_n$name n $x $row(core_n) 2.0 0.13 1
-    mos pair_p$name p $x $row(core_p) 2.0 0.13 1
+    mos pair_n$name n $x $row(core_n) 2.0 0.13 1 {topc 0}
+    mos pair_p$name p $x $row(core_p) 2.0 0.13 1 {botc 0}
     source_drain pair_n$name $outer $at(${drain}5)
     source_drain pair_n$name [expr {1 - $outer}] $at(tail5)
     source_drain pair_p$name $outer $at(${drain}3)
@@ -249,8 +251,8 @@ foreach {name offset drain gatenet} {a1 -1.8 sn snb4 b1 -0.6 snb sn4 b2 0.6 snb 
 foreach {name offset} {a -3.0 b 3.0} {
     set x [expr {$middle + $offset}]
     set outer [expr {$offset < 0 ? 0 : 1}]
-    mos tail$name n $x $row(core_n) 1.0 0.13 1
-    mos head$name p $x $row(core_p) 2.0 0.13 1
+    mos tail$name n $x $row(core_n) 1.0 0.13 1 {topc 0}
+    mos head$name p $x $row(core_p) 2.0 0.13 1 {botc 0}
     foreach c {0 1} {
         source_drain tail$name $c $at(tail5)
         source_drain head$name $c $at(top3)
@@ -259,15 +261,23 @@ foreach {name offset} {a -3.0 b 3.0} {
     gate head$name 1 $x $at(saeb4)
 }
 
-# output stage: sae inverter in the middle, nand and inverter mirrored on each side
-mos sae_n n $middle $row(out_n) 0.5 0.13 1
-mos sae_p p $middle $row(out_p) 1.0 0.13 1
-source_drain sae_n 0 $at(q0)
-source_drain sae_n 1 $at(vss0)
-source_drain sae_p 0 $at(q2)
-source_drain sae_p 1 $at(vdd2)
-gate sae_n 1 $middle $at(sae1)
-gate sae_p -1 $middle $at(sae1)
+# sae inverter in two mirrored halves beside the header and tail, so that SAEB stays in the gate
+# channel and no SAEB riser runs beside the SAE riser
+foreach side {-1 1} suffix {"" b} {
+    set x [expr {$middle + $side * 4.4}]
+    set outer [expr {$side < 0 ? 0 : 1}]
+    mos sae_p$suffix p $x $row(core_p) 0.5 0.13 1
+    mos sae_n$suffix n $x $row(core_n) 0.25 0.13 1
+    source_drain sae_p$suffix $outer $at(top3)
+    source_drain sae_p$suffix [expr {1 - $outer}] $at(saeb4)
+    source_drain sae_n$suffix $outer $at(tail5)
+    source_drain sae_n$suffix [expr {1 - $outer}] $at(saeb4)
+    gate sae_p$suffix 1 [expr {$x + $side * 0.7}] $at(sae4)
+    gate sae_n$suffix -1 [expr {$x + $side * 0.7}] $at(sae4)
+}
+
+# output stage: nand and inverter mirrored on each side; gates contacted on the middle channel's
+# side only, but under 0.5 um the generator then moves the contact too close to the drains' metal1
 foreach side {-1 1} suffix {"" b} {
     set outer [expr {$side < 0 ? 0 : 1}]
     set inner [expr {1 - $outer}]
@@ -275,7 +285,8 @@ foreach side {-1 1} suffix {"" b} {
         nand_sae_p p 1.5 0.3 q2 vdd2 sae1   nand_sn_p p 2.9 0.6 q2 vdd2 sn1   out_p p 4.3 1.0 q2 vdd2 nq1
         nand_sae_n n 1.5 0.8 q0 vss0 sae1   nand_sn_n n 2.9 1.2 nq0 q0 sn1    out_n n 4.3 0.5 q0 vss0 nq1} {
         set x [expr {$middle + $side * $offset}]
-        mos $name$suffix $kind $x $row([expr {$kind eq "p" ? "out_p" : "out_n"}]) $finger 0.13 1
+        set contacts [expr {$finger < 0.5 ? {} : $kind eq "p" ? {topc 0} : {botc 0}}]
+        mos $name$suffix $kind $x $row([expr {$kind eq "p" ? "out_p" : "out_n"}]) $finger 0.13 1 $contacts
         source_drain $name$suffix $outer $at($outer_track)
         source_drain $name$suffix $inner $at($inner_track)
         set via_x $x
@@ -287,12 +298,11 @@ foreach side {-1 1} suffix {"" b} {
 
 # tracks; the complement side is the mirror image where a net has both
 track $at(vss0) 0.3 [mirror 0.3]
-foreach {y x1 x2} [list $at(nq0) 3.245 4.5  $at(q0) 1.845 2.7  $at(q0) 3.755 4.645  $at(sn1) 3.3 4.0  $at(nq1) 2.1 4.5 \
-        $at(q2) 1.845 2.7  $at(q2) 3.245 4.645  $at(top3) 0.75 3.145  $at(tail5) 0.3 3.145  $at(sn6) 3.155 5.11  $at(dl) 4.09 5.11] {
+foreach {y x1 x2} [list $at(nq0) 3.245 5.0  $at(q0) 1.845 2.7  $at(q0) 3.755 4.645  $at(sn1) 3.3 4.0  $at(nq1) 2.1 5.0 \
+        $at(q2) 1.845 2.7  $at(q2) 3.245 5.0  $at(top3) 0.75 3.145  $at(tail5) 0.3 3.145  $at(sn6) 3.155 5.11  $at(dl) 4.09 5.11] {
     track $y $x1 $x2
     track $y [mirror $x2] [mirror $x1]
 }
-foreach y [list $at(q0) $at(q2)] { track $y 5.75 $middle }
 foreach y [list $at(rselb0) $at(rselb1) $at(rselb2) $at(rselb3) $at(wsel0) $at(wsel1) $at(wsel2) $at(wsel3)] {
     track $y 0.1 [mirror 0.1]
 }
@@ -304,15 +314,15 @@ track $at(vdd2) 0.75 [mirror 0.75]
 track $at(top3) 3.655 [mirror 3.655]
 track $at(tail5) 3.655 [mirror 3.655]
 # ground tracks between SN, SNB and the strobes
-foreach n {4 4b 5} { track $at(shield$n) 0.3 [mirror 0.3] }
+foreach n {4 4b} { track $at(shield$n) 0.3 [mirror 0.3] }
 
 # SN and SNB tracks of equal length, mirror images of each other, so that the strobes and the
 # latch's own nodes couple equally into both; the extra lengths carry no via
 foreach n {3 5} { track $at(sn$n) 4.0 8.455; track $at(snb$n) 4.345 8.8 }
 track $at(sn4) 4.0 8.2
 track $at(snb4) 4.6 8.8
-track $at(saeb4) 3.4 [mirror 3.4]
-track $at(sae4) 3.4 [mirror 3.4]
+track $at(saeb4) 2.255 [mirror 2.255]
+track $at(sae4) 1.3 [mirror 1.3]
 track $at(vss6) 0.3 [mirror 0.3]
 track $at(vb) 3.58 $width
 track $at(rdl) 0.29 10.91
@@ -320,19 +330,19 @@ track $at(rdlb) 1.89 12.51
 track $at(wdl) 0.1 10.91
 track $at(wdlb) 0.1 12.49
 
-# metal4 risers: supplies at both edges, SN and SNB beside the pairs, outputs, strobes
+# metal4 risers: supplies at both edges, SN and SNB beside the pairs, outputs, SAE in the middle;
+# the NQ risers keep 0.8 um from the SN risers: SN switches NQ, so their coupling counts twice
 foreach x [list 0.3 [mirror 0.3]] {
-    riser $x $at(vss0) $row(tie) [list $at(vss0) $at(shield4) $at(shield4b) $at(tail5) $at(shield5) $at(vss6)]
+    riser $x $at(vss0) $row(tie) [list $at(vss0) $at(shield4) $at(shield4b) $at(tail5) $at(vss6)]
 }
 foreach x [list 0.75 [mirror 0.75]] { riser $x $row(out_p) $row(transfer) [list $at(vdd2) $at(top3)] }
 foreach side {-1 1} {
     set sn [expr {$side < 0 ? "sn" : "snb"}]
     riser [expr {$middle + $side * 2.4}] $at(sn1) $at(sn6) [list $at(sn1) $at(${sn}3) $at(${sn}4) $at(${sn}5) $at(sn6)]
     riser [expr {$middle + $side * 3.7}] $at(q0) $at(q2) [list $at(q0) $at(q2)]
-    riser [expr {$middle + $side * 1.9}] $at(nq0) $at(q2) [list $at(nq0) $at(nq1) $at(q2)]
+    riser [expr {$middle + $side * 1.4}] $at(nq0) $at(q2) [list $at(nq0) $at(nq1) $at(q2)]
 }
-riser $middle $at(q0) $at(saeb4) [list $at(q0) $at(q2) $at(saeb4)]
-foreach x [list 5.5 [mirror 5.5]] { riser $x $at(sae1) $at(sae4) [list $at(sae1) $at(sae4)] }
+riser $middle $at(sae1) $at(sae4) [list $at(sae1) $at(sae4)]
 
 # ties at both edges, one a row, and a substrate strip above the write mux
 foreach x [list 0.3 [mirror 0.3]] {
