@@ -277,7 +277,7 @@ foreach side {-1 1} suffix {"" b} {
 }
 
 # output stage: nand and inverter mirrored on each side; gates contacted on the middle channel's
-# side only, but under 0.5 um the generator then moves the contact too close to the drains' metal1
+# side only, except under 0.5 um, where the generator's one-sided contact fails metal1 spacing
 foreach side {-1 1} suffix {"" b} {
     set outer [expr {$side < 0 ? 0 : 1}]
     set inner [expr {1 - $outer}]
