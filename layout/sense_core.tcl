@@ -37,8 +37,8 @@ proc stack {x y from to} {
     }
 }
 
-# devices from the kit's generators, placed by the centre of their diffusion;
-# gates are contacted on both sides in metal1 only, and every via is drawn here
+# devices from the kit's generators, placed by the centre of their diffusion; gates are contacted
+# in metal1 only, on both sides unless the extra arguments turn one off, and every via is drawn here
 array set device {}
 array set generated {}
 # gate contacts 0.24 um off the diffusion, not the kit's 0.22: at 0.3 um fingers its metal1
@@ -63,7 +63,8 @@ proc mos {name kind x y finger l nf {extra {}}} {
     if {$finger < 0.3 && $l < 0.3} { set gap [expr {$gap + (0.3 - $finger) / 2.0}] }
     set device($name) [dict create x $x y $y finger $finger nf $nf pitch [expr {$l + 0.38}] \
         gate [expr {$finger / 2.0 + $gap}]]
-    foreach side {1 -1} {
+    foreach side {1 -1} contact {topc botc} {
+        if {[dict exists $extra $contact] && ![dict get $extra $contact]} { continue }
         wire_across m1 [gate_y $name $side] [expr {[gate_x $name 0] - 0.3}] [expr {[gate_x $name [expr {$nf - 1}]] + 0.3}] 0.21
     }
 }
@@ -161,18 +162,18 @@ box values 0 0 0 0
 
 # rows from the bottom: latch outputs (n, p), latch core (p, n), preamp (n, p), read mux, write mux;
 # tracks of the rows on both sides of a channel are kept apart where their stubs could meet;
-# the pairs' drain channels put TOP or TAIL between SN and SNB, in opposite orders, and ground
-# tracks keep the strobes off them, so that no edge couples more into one sense node than the
-# other: unequal coupling is an offset that only the extracted latch shows.
+# the pairs' drain channels put TOP or TAIL between SN and SNB, in opposite orders, ground tracks
+# keep SAE and SAEB off them and a wide space keeps RST off SN, so that no edge couples more into
+# one sense node than the other: unequal coupling is an offset that only the extracted latch shows.
 set top [channel 0.3 {vss0 nq0 q0}]
 set row(out_n) [above $top 1.2]
 set top [channel [below $row(out_n) 1.2] {sae1 sn1 nq1}]
 set row(out_p) [above $top 1.0]
 set top [channel [below $row(out_p) 1.0] {vdd2 q2 - snb3 top3 sn3}]
 set row(core_p) [above $top 2.0]
-set top [channel [below $row(core_p) 2.0] {saeb4 shield4 sn4 snb4 shield4b sae4}]
+set top [channel [below $row(core_p) 2.0] {saeb4 shield4 sn4 - snb4 shield4b sae4}]
 set row(core_n) [above $top 2.0]
-set top [channel [below $row(core_n) 2.0] {snb5 tail5 sn5 shield5 - rst xfer}]
+set top [channel [below $row(core_n) 2.0] {snb5 tail5 sn5 - - - rst xfer}]
 set row(switch) [above $top 1.0]
 set top [channel [below $row(switch) 1.0] {vss6 sn6 - dl vb}]
 set row(transfer) [above $top 2.0]
@@ -233,12 +234,13 @@ foreach {side switch reset} {-1 switch reset 1 switchb resetb} {
 }
 
 # latch core: cross-coupled pairs common-centroid a b b a (a drives SN, b drives SNB),
-# header and tail split in two at the ends; drains on the outer column of each device
+# header and tail split in two at the ends; drains on the outer column of each device, gates
+# contacted on the gate channel's side only, which keeps SN and SNB bars off each other's drains
 foreach {name offset drain gatenet} {a1 -1.8 sn snb4 b1 -0.6 snb sn4 b2 0.6 snb sn4 a2 1.8 sn snb4} {
     set x [expr {$middle + $offset}]
     set outer [expr {$offset < 0 ? 0 : 1}]
-    mos pair_n$name n $x $row(core_n) 2.0 0.13 1
-    mos pair_p$name p $x $row(core_p) 2.0 0.13 1
+    mos pair_n$name n $x $row(core_n) 2.0 0.13 1 {topc 0}
+    mos pair_p$name p $x $row(core_p) 2.0 0.13 1 {botc 0}
     source_drain pair_n$name $outer $at(${drain}5)
     source_drain pair_n$name [expr {1 - $outer}] $at(tail5)
     source_drain pair_p$name $outer $at(${drain}3)
@@ -249,8 +251,8 @@ foreach {name offset drain gatenet} {a1 -1.8 sn snb4 b1 -0.6 snb sn4 b2 0.6 snb 
 foreach {name offset} {a -3.0 b 3.0} {
     set x [expr {$middle + $offset}]
     set outer [expr {$offset < 0 ? 0 : 1}]
-    mos tail$name n $x $row(core_n) 1.0 0.13 1
-    mos head$name p $x $row(core_p) 2.0 0.13 1
+    mos tail$name n $x $row(core_n) 1.0 0.13 1 {topc 0}
+    mos head$name p $x $row(core_p) 2.0 0.13 1 {botc 0}
     foreach c {0 1} {
         source_drain tail$name $c $at(tail5)
         source_drain head$name $c $at(top3)
@@ -259,15 +261,23 @@ foreach {name offset} {a -3.0 b 3.0} {
     gate head$name 1 $x $at(saeb4)
 }
 
-# output stage: sae inverter in the middle, nand and inverter mirrored on each side
-mos sae_n n $middle $row(out_n) 0.5 0.13 1
-mos sae_p p $middle $row(out_p) 1.0 0.13 1
-source_drain sae_n 0 $at(q0)
-source_drain sae_n 1 $at(vss0)
-source_drain sae_p 0 $at(q2)
-source_drain sae_p 1 $at(vdd2)
-gate sae_n 1 $middle $at(sae1)
-gate sae_p -1 $middle $at(sae1)
+# sae inverter in two mirrored halves beside the header and tail, so that SAEB stays in the gate
+# channel and no SAEB riser runs beside the SAE riser
+foreach side {-1 1} suffix {"" b} {
+    set x [expr {$middle + $side * 4.4}]
+    set outer [expr {$side < 0 ? 0 : 1}]
+    mos sae_p$suffix p $x $row(core_p) 0.5 0.13 1
+    mos sae_n$suffix n $x $row(core_n) 0.25 0.13 1
+    source_drain sae_p$suffix $outer $at(top3)
+    source_drain sae_p$suffix [expr {1 - $outer}] $at(saeb4)
+    source_drain sae_n$suffix $outer $at(tail5)
+    source_drain sae_n$suffix [expr {1 - $outer}] $at(saeb4)
+    gate sae_p$suffix 1 [expr {$x + $side * 0.7}] $at(sae4)
+    gate sae_n$suffix -1 [expr {$x + $side * 0.7}] $at(sae4)
+}
+
+# output stage: nand and inverter mirrored on each side; gates contacted on the middle channel's
+# side only, except under 0.5 um, where the generator's one-sided contact fails metal1 spacing
 foreach side {-1 1} suffix {"" b} {
     set outer [expr {$side < 0 ? 0 : 1}]
     set inner [expr {1 - $outer}]
@@ -275,7 +285,8 @@ foreach side {-1 1} suffix {"" b} {
         nand_sae_p p 1.5 0.3 q2 vdd2 sae1   nand_sn_p p 2.9 0.6 q2 vdd2 sn1   out_p p 4.3 1.0 q2 vdd2 nq1
         nand_sae_n n 1.5 0.8 q0 vss0 sae1   nand_sn_n n 2.9 1.2 nq0 q0 sn1    out_n n 4.3 0.5 q0 vss0 nq1} {
         set x [expr {$middle + $side * $offset}]
-        mos $name$suffix $kind $x $row([expr {$kind eq "p" ? "out_p" : "out_n"}]) $finger 0.13 1
+        set contacts [expr {$finger < 0.5 ? {} : $kind eq "p" ? {topc 0} : {botc 0}}]
+        mos $name$suffix $kind $x $row([expr {$kind eq "p" ? "out_p" : "out_n"}]) $finger 0.13 1 $contacts
         source_drain $name$suffix $outer $at($outer_track)
         source_drain $name$suffix $inner $at($inner_track)
         set via_x $x
@@ -287,12 +298,11 @@ foreach side {-1 1} suffix {"" b} {
 
 # tracks; the complement side is the mirror image where a net has both
 track $at(vss0) 0.3 [mirror 0.3]
-foreach {y x1 x2} [list $at(nq0) 3.245 4.5  $at(q0) 1.845 2.7  $at(q0) 3.755 4.645  $at(sn1) 3.3 4.0  $at(nq1) 2.1 4.5 \
-        $at(q2) 1.845 2.7  $at(q2) 3.245 4.645  $at(top3) 0.75 3.145  $at(tail5) 0.3 3.145  $at(sn6) 3.155 5.11  $at(dl) 4.09 5.11] {
+foreach {y x1 x2} [list $at(nq0) 3.245 5.0  $at(q0) 1.845 2.7  $at(q0) 3.755 4.645  $at(sn1) 3.3 4.0  $at(nq1) 2.1 5.0 \
+        $at(q2) 1.845 2.7  $at(q2) 3.245 5.0  $at(top3) 0.75 3.145  $at(tail5) 0.3 3.145  $at(sn6) 3.155 5.11  $at(dl) 4.09 5.11] {
     track $y $x1 $x2
     track $y [mirror $x2] [mirror $x1]
 }
-foreach y [list $at(q0) $at(q2)] { track $y 5.75 $middle }
 foreach y [list $at(rselb0) $at(rselb1) $at(rselb2) $at(rselb3) $at(wsel0) $at(wsel1) $at(wsel2) $at(wsel3)] {
     track $y 0.1 [mirror 0.1]
 }
@@ -304,15 +314,15 @@ track $at(vdd2) 0.75 [mirror 0.75]
 track $at(top3) 3.655 [mirror 3.655]
 track $at(tail5) 3.655 [mirror 3.655]
 # ground tracks between SN, SNB and the strobes
-foreach n {4 4b 5} { track $at(shield$n) 0.3 [mirror 0.3] }
+foreach n {4 4b} { track $at(shield$n) 0.3 [mirror 0.3] }
 
 # SN and SNB tracks of equal length, mirror images of each other, so that the strobes and the
 # latch's own nodes couple equally into both; the extra lengths carry no via
 foreach n {3 5} { track $at(sn$n) 4.0 8.455; track $at(snb$n) 4.345 8.8 }
 track $at(sn4) 4.0 8.2
 track $at(snb4) 4.6 8.8
-track $at(saeb4) 3.4 [mirror 3.4]
-track $at(sae4) 3.4 [mirror 3.4]
+track $at(saeb4) 2.255 [mirror 2.255]
+track $at(sae4) 1.3 [mirror 1.3]
 track $at(vss6) 0.3 [mirror 0.3]
 track $at(vb) 3.58 $width
 track $at(rdl) 0.29 10.91
@@ -320,19 +330,19 @@ track $at(rdlb) 1.89 12.51
 track $at(wdl) 0.1 10.91
 track $at(wdlb) 0.1 12.49
 
-# metal4 risers: supplies at both edges, SN and SNB beside the pairs, outputs, strobes
+# metal4 risers: supplies at both edges, SN and SNB beside the pairs, outputs, SAE in the middle;
+# the NQ risers keep 0.8 um from the SN risers: SN switches NQ, so their coupling counts twice
 foreach x [list 0.3 [mirror 0.3]] {
-    riser $x $at(vss0) $row(tie) [list $at(vss0) $at(shield4) $at(shield4b) $at(tail5) $at(shield5) $at(vss6)]
+    riser $x $at(vss0) $row(tie) [list $at(vss0) $at(shield4) $at(shield4b) $at(tail5) $at(vss6)]
 }
 foreach x [list 0.75 [mirror 0.75]] { riser $x $row(out_p) $row(transfer) [list $at(vdd2) $at(top3)] }
 foreach side {-1 1} {
     set sn [expr {$side < 0 ? "sn" : "snb"}]
     riser [expr {$middle + $side * 2.4}] $at(sn1) $at(sn6) [list $at(sn1) $at(${sn}3) $at(${sn}4) $at(${sn}5) $at(sn6)]
     riser [expr {$middle + $side * 3.7}] $at(q0) $at(q2) [list $at(q0) $at(q2)]
-    riser [expr {$middle + $side * 1.9}] $at(nq0) $at(q2) [list $at(nq0) $at(nq1) $at(q2)]
+    riser [expr {$middle + $side * 1.4}] $at(nq0) $at(q2) [list $at(nq0) $at(nq1) $at(q2)]
 }
-riser $middle $at(q0) $at(saeb4) [list $at(q0) $at(q2) $at(saeb4)]
-foreach x [list 5.5 [mirror 5.5]] { riser $x $at(sae1) $at(sae4) [list $at(sae1) $at(sae4)] }
+riser $middle $at(sae1) $at(sae4) [list $at(sae1) $at(sae4)]
 
 # ties at both edges, one a row, and a substrate strip above the write mux
 foreach x [list 0.3 [mirror 0.3]] {
@@ -388,11 +398,13 @@ set top [channel [below $row(bm2) 0.5] {b2_vss b2_nb b2_ns b2_pb}]
 set row(bm3) [above $top 0.5]
 set top [channel [below $row(bm3) 0.5] {b3_nb}]
 set row(bm4) [above $top 0.5]
-set top [channel [below $row(bm4) 0.5] {b4_vss b4_nb b4_ns b4_pb - d_vss d_q d_r d_s}]
+set top [channel [below $row(bm4) 0.5] {b4_vss b4_nb b4_ns b4_pb - d_vss d_q d_r}]
 set row(d_n) [above $top 0.5]
 set top [channel [below $row(d_n) 0.5] {d_a d_b d_c}]
 set row(d_p) [above $top 2.5]
-set top [channel [below $row(d_p) 2.5] {t_vddb t_2 t_3 t_vb}]
+set top [channel [below $row(d_p) 2.5] {t_vddb t_2 t_3 t_vb t_level}]
+set row(pull) [above $top 0.5]
+set top [channel [below $row(pull) 0.5] {u_vss u_vb u_tie}]
 set vb_width 55.0
 set vb_height 27.2
 
@@ -467,9 +479,9 @@ mos m10 n 17.0 $row(d_n) 0.5 2 1
 mos m14 n 21.0 $row(d_n) 0.15 0.13 1
 mos m12 p 16.5 $row(d_p) 2.5 0.13 4
 mos m11 p 20.0 $row(d_p) 2.0 0.13 4
-mos m13 p 22.8 $row(d_p) 0.3 0.13 1
-mos m3 p 26.0 $row(d_p) 2.0 2 1
-mos m4 p 29.6 $row(d_p) 2.0 2 1
+mos m13 p 23.75 $row(d_p) 0.3 0.13 1
+mos m3 p 26.25 $row(d_p) 2.0 2 1
+mos m4 p 29.85 $row(d_p) 2.0 2 1
 source_drain m10 0 $at(d_q)
 source_drain m10 1 $at(d_vss)
 source_drain m14 0 $at(d_q)
@@ -486,61 +498,74 @@ source_drain m4 0 $at(t_vddb)
 source_drain m4 1 $at(t_3)
 gate m12 -1 16.5 $at(d_b)
 gate m11 -1 19.0 $at(d_a)
-gate m13 -1 23.5 $at(d_a)
-gate m3 -1 26.0 $at(d_b)
-gate m4 -1 29.6 $at(d_b)
+gate m13 -1 24.45 $at(d_a)
+gate m3 -1 26.25 $at(d_b)
+gate m4 -1 29.85 $at(d_b)
 
-# start-up, one group: M5 injects from PB into NB while SUB is high; M6 mirrors the core current
-# into ON, M8 and M9 turn ON into SUB, and M7, gated by SUB, is the weak keeper on ON
-set on_riser 36.5
-set sub_riser 40.0
+# start-up: M5 injects from PB into NB while SUB is high; M7, a sixth of M1, outruns the weak M6
+# and pulls SUB down once the core carries current
 mos m5 n 27.0 $row(d_n) 0.3 0.5 1
-# a narrow long gate: its contact is shortened to keep clear of the diffusion contacts
-mos m7 n 34.0 $row(d_n) 0.15 8 1 {polycov 50}
-mos m9 n 41.0 $row(d_n) 0.3 0.5 1
-mos m6 p 34.0 $row(d_p) 2.0 2 1
-mos m8 p 38.0 $row(d_p) 0.3 0.5 1
+mos m7 n 32.0 $row(d_n) 0.5 2 2
+# narrow long gates: their contacts are shortened to keep clear of the diffusion contacts
+mos m6 p 42.0 $row(d_p) 0.15 20 1 {polycov 50}
 source_drain m5 0 $at(d_q)
 source_drain m5 1 $at(d_r)
-source_drain m7 0 $at(d_s)
-source_drain m7 1 $at(d_vss)
-source_drain m9 0 $at(d_q)
-source_drain m9 1 $at(d_vss)
-source_drain m6 0 $at(t_3)
-source_drain m6 1 $at(t_vddb)
-source_drain m8 0 $at(t_3)
-source_drain m8 1 $at(t_vddb)
+foreach c {0 2} { source_drain m7 $c $at(d_vss) }
+source_drain m7 1 $at(d_a)
+source_drain m6 0 $at(t_vddb)
+source_drain m6 1 $at(d_a)
 gate m5 1 27.0 $at(d_a)
-gate m7 1 31.0 $at(d_a)
-gate m9 1 41.0 $at(d_c)
-gate m6 -1 34.0 $at(d_b)
-gate m8 -1 38.0 $at(d_c)
+gate m7 -1 32.0 $at(d_r)
+gate m6 -1 42.0 $at(d_c)
 track $at(d_q) 26.56 38.27
-track $at(d_r) 27.44 30.23
-track $at(d_q) $sub_riser 40.56
-track $at(d_a) 27.0 $sub_riser
-track $at(d_c) $on_riser 41.0
-track $at(d_s) 29.81 $on_riser
-track $at(t_3) 32.81 $on_riser
-track $at(t_3) 37.56 $sub_riser
-riser $on_riser $at(d_s) $at(t_3) [list $at(d_s) $at(d_c) $at(t_3)]
-riser $sub_riser $at(d_q) $at(t_3) [list $at(d_q) $at(d_a) $at(t_3)]
+track $at(d_r) 27.44 32.0
+track $at(d_a) 27.0 [column m6 1]
+
+# vb pull-down: M8, half of the replica M11 and beside it on its gate bar, against M9 gives LEVEL;
+# M15 and M16 turn it into PULL, the gate of M17; the long nmos take a row of their own
+mos m8 p 22.23 $row(d_p) 2.0 0.13 2
+mos m15 p 53.3 $row(d_p) 0.3 0.13 1
+mos m9 n 24.0 $row(pull) 0.15 16 1 {polycov 50}
+mos m16 n 33.5 $row(pull) 0.15 0.13 1
+mos m17 n 39.5 $row(pull) 0.5 8 1
+foreach c {0 2} { source_drain m8 $c $at(t_3) }
+source_drain m8 1 $at(t_level)
+source_drain m15 0 $at(t_vb)
+source_drain m15 1 $at(t_3)
+source_drain m9 0 $at(u_vss)
+source_drain m9 1 $at(t_level)
+source_drain m16 0 $at(u_vss)
+source_drain m16 1 $at(t_vb)
+source_drain m17 0 $at(u_vss)
+source_drain m17 1 $at(u_vb)
+wire_across m1 [gate_y m11 -1] [gate_x m11 3] [gate_x m8 0] 0.21
+gate m15 1 54.0 $at(t_level)
+gate m9 -1 30.5 $at(t_3)
+gate m16 -1 34.2 $at(t_level)
+gate m17 -1 39.5 $at(t_vb)
+track $at(t_vb) [column m16 1] [column m15 0]
+track $at(t_level) [column m8 1] 54.0
+track $at(u_vss) 14.1 54.1
+track $at(u_vb) 29.5 [column m17 1]
+# M15's source from the bottom plate of C2 above it
+track $at(t_3) [column m15 1] [expr {[column m15 1] + 0.6}]
+stack [column m15 1] $at(t_3) 3 5
 
 track $at(d_vss) 14.1 54.1
 track $at(d_q) 15.81 19.0
 track $at(d_q) 20.745 22.0
 track $at(d_a) 0 19.0
-track $at(d_a) 21.7 23.5
+track $at(d_a) 21.7 24.45
 track $at(d_b) 16.5 22.0
-track $at(d_b) 26.0 38.27
-track $at(d_c) 17.0 30.23
+track $at(d_b) 26.25 38.27
+track $at(d_c) 17.0 42.0
 track $at(t_vddb) 14.6 54.55
 track $at(t_2) 12.75 17.01
 track $at(t_2) 19.0 20.51
-track $at(t_2) 22.0 22.545
-track $at(t_2) 24.81 38.27
+track $at(t_2) 22.0 23.495
+track $at(t_2) 25.06 38.27
 track $at(t_3) 13.65 28.5
-track $at(t_3) 30.23 30.79
+track $at(t_3) 30.23 31.04
 track $at(t_vb) 19.0 29.5
 
 # risers; the caps' top plates are reached through TopMetal1 tabs above the plates
@@ -550,25 +575,26 @@ riser 13.2 $at(b0_ns) $at(d_vss) [list $at(b0_ns) $at(b2_ns) $at(b4_ns) $at(d_vs
 riser 13.65 $at(b0_nb) $island [list $at(b0_nb) $at(t_3)]
 riser 19.0 $at(d_q) $at(t_vb) [list $at(d_q) $at(d_a) $at(t_2) $at(t_vb)]
 riser 22.0 $at(d_q) $at(t_2) [list $at(d_q) $at(d_b) $at(t_2)]
-riser 29.5 $at(t_vb) $island [list $at(t_vb)]
+riser 29.5 $at(t_vb) $island [list $at(t_vb) $at(u_vb)]
 riser 30.23 $at(b0_nb) $at(t_3) [list $at(b0_nb) $at(b1_nb) $at(b2_nb) $at(b3_nb) $at(b4_nb) $at(d_r) $at(d_c) $at(t_3)]
 riser 38.27 $at(b0_pb) $at(t_2) [list $at(b0_pb) $at(b2_pb) $at(b4_pb) $at(d_q) $at(d_b) $at(t_2)]
-foreach x {14.1 54.1} { riser $x $at(b0_vss) $row(d_n) [list $at(b0_vss) $at(b2_vss) $at(b4_vss) $at(d_vss)] }
+foreach x {14.1 54.1} { riser $x $at(b0_vss) $at(u_tie) [list $at(b0_vss) $at(b2_vss) $at(b4_vss) $at(d_vss) $at(u_vss)] }
 riser 14.6 $at(b0_pb) $at(t_vddb) [list $at(b0_pb) $at(t_vddb)]
 riser 54.55 $row(d_p) $at(t_vddb) [list $at(t_vddb)]
 stack 28.5 $at(t_3) 3 5
 
 # ties at both ends of each row
 foreach x {14.1 54.1} {
-    foreach r {bm1 bm2 bm3 bm4 d_n} {
+    foreach r {bm1 bm2 bm3 bm4 d_n pull} {
         ptap $x [expr {$row($r) - 0.4}] [expr {$row($r) + 0.4}]
         stack $x $row($r) 1 4
     }
 }
-# substrate strips in the gate channels, so that no n+ of the multiplier is far from a tie
-foreach n {b1 b3} {
-    ptap_row $at(${n}_nb) 14.1 54.1
-    foreach x {14.1 54.1} { stack $x $at(${n}_nb) 1 4 }
+# substrate strips in the multiplier's gate channels and above the pull-down row, so that no n+
+# is far from a tie
+foreach y [list $at(b1_nb) $at(b3_nb) $at(u_tie)] {
+    ptap_row $y 14.1 54.1
+    foreach x {14.1 54.1} { stack $x $y 1 4 }
 }
 foreach x {14.6 54.55} {
     ntap $x [expr {$row(d_p) - 0.8}] [expr {$row(d_p) + 0.8}]
@@ -623,7 +649,7 @@ foreach {name layer x y} [list WDL m3 0.2 $at(wdl)  WDLB m3 0.2 $at(wdlb)  RST m
 }
 foreach {name layer x y} [list SN m4 [expr {$middle - 2.4}] 10.0  SNB m4 [expr {$middle + 2.4}] 10.0 \
         RDL m3 0.4 $at(rdl)  RDLB m3 [mirror 0.4] $at(rdlb) \
-        xvb.sub m4 [expr {$gen_x + $sub_riser}] [expr {$gen_y + $at(d_a)}] \
+        xvb.sub m3 [expr {$gen_x + 45.0}] [expr {$gen_y + $at(d_a)}] \
         xvb.pb m4 [expr {$gen_x + 38.27}] [expr {$gen_y + $at(d_b)}] \
         xvb.nb m4 [expr {$gen_x + 30.23}] [expr {$gen_y + $at(d_c)}]] {
     pin $name $layer $x $y
