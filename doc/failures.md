@@ -87,3 +87,61 @@ Decks now write waveforms and the Python post scripts measure them; no deck name
 The generator first wrote PWL times as %.4e in seconds, which keeps only five digits. Past 1 us an edge
 of 50 ps rounded to the same time at both ends, and ngspice read the pair as a step or out of order. Times
 are now written in ns with four decimals, and a test regenerates the file and checks every edge.
+
+## Start-up released at a tiny current
+
+The first start-up mirrored PB's current into a node held down by a weak long keeper (0.15/8 um)
+gated by the start-up node itself. During a 10 ns supply ramp PB lagged VDDB, so the mirror lifted that
+node before the core conducted, the injector never acted, and the keeper then turned itself off. At
+ss_cold the core grew from about 1 nA over 10 us. The start-up node is now set by a pull-up and a
+pull-down that both sense NB, with no latch, so the injector runs until the core carries 18 to 52 % of
+its working current at every corner.
+
+## VB dragged up after a fast start
+
+With the core up within 30 ns, VTAP kept charging through the divider for about 300 ns and the 1 pF from
+VB to VTAP carried VB up with it. The replica's 0.07 to 0.4 uA sink alone needed 2.1 to 4.6 us to bring
+VB back. A comparator (half the replica against a 10 to 41 nA sink from NB) now drives a long pull-down
+on VB whenever VB sits 45 to 95 mV or more above its level.
+
+## Comparator output stuck mid-rail
+
+In the first VB comparator, a 2 um PMOS against a 0.15/4 um sink, both devices stayed saturated at
+nearly equal current. Its output sat at 0.57 V at tt, the inverter after it was half on and VB read 2 mV
+low. The PMOS became 4 um and the sink 0.15/16 um, a ratio of about 5, and the inverter runs from VTAP.
+
+## VB pull-down leaked at the fast corner
+
+A 0.15/2 um pull-down leaked 7.6 nA at ff_hot with its gate at 0 V (narrow devices leak at the edge) and
+lowered VB by 0.9 mV. At 0.5/8 um it leaks 3.1 nA with similar drive.
+
+## Kit generator's vias on narrow devices
+
+With the Magic generator's own vias, 0.3 um and 0.5 um devices broke the Metal1, Metal2 and Via1 spacing
+rules, and their unused gate pads fell under the minimum Metal1 area. The layout script now draws every
+via itself, places gate contacts 0.24 um off the diffusion and widens narrow contacts outwards. Devices
+under 0.5 um wide keep gate contacts on both sides, because a one-sided contact broke M1.b.
+
+## Gate bar on a single long finger
+
+On the 0.15/8 um device the generator's joined gate bar came within 0.16 um of the diffusion contacts
+(Metal1 spacing 0.18 um). The gate bar is joined only for two or more fingers.
+
+## Multiplier columns swapped into a shared channel
+
+Swapping the 1:4 pair's columns in alternate rows put two nets on one track of the channel that rows 2
+and 3 share, which shorted NB to VSS (LVS). The columns now swap only between rows 2 and 3.
+
+## Unequal sense-node coupling
+
+The first extracted latch had a 3.8 mV systematic offset at tt with no mismatch. Balancing TOP and TAIL
+alone exposed the SAE and SAEB imbalance and gave 16.4 mV. SAE and SAEB were shielded, TOP and TAIL put
+between SN and SNB in opposite orders in the two drain channels, the track lengths mirrored, and later
+the gates contacted only on their track's side and the SAE inverter split beside the header and tail.
+The systematic offset is now 0.17 mV.
+
+## Sense nodes carried six times their wire estimate
+
+The schematic took 3 fF of wiring on each sense node; the first drawn latch put 20 fF there, and the
+ECO energy at tt rose from 0.467 pJ to 0.535 pJ on the extracted core. The couplings that cost most
+were cut (SAE to SAEB, SN to NQ, SN to SNB), which brought SN to 16.6 fF and the energy to 0.524 pJ.
