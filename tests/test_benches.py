@@ -45,62 +45,177 @@ def slice_wave(values, access, answers=None, current=None, swing=(0.1, 0.05), ex
     return columns
 
 
-def test_read_mode_takes_the_worst_access_in_either_order(tmp_path):
-    for access, worst in (((1.2e-9, 1.7e-9, 1.4e-9, 1.3e-9), 1.7e-9), ((1.7e-9, 1.2e-9, 1.3e-9, 1.5e-9), 1.7e-9)):
-        waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], access))
-        result = read.mode(tmp_path / "w.txt", VDD)
-        assert result["t"] == pytest.approx(worst * 1e9, abs=0.02)
+READ_LOWS = [2e-9, 3e-9, 3e-9, 3e-9, 2e-9, 2e-9, 1e-6, 1e-6, 3e-9, 3e-9]
+READ_HIGHS = [6e-9] * 8 + [50e-9] * 2
 
 
-def test_read_mode_energy_is_a_whole_period_after_a_read(tmp_path):
-    def current(time):
-        # 1 mA for 1 ns in the second cycle, 2 mA in the third: 1.2 pJ and 2.4 pJ
-        second = 2e-9 + PERIOD
-        return -1e-3 * ((time > second + 1e-9) & (time < second + 2e-9)) - 2e-3 * ((time > second + PERIOD + 1e-9) & (time < second + PERIOD + 2e-9))
-    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, current=current))
-    assert read.mode(tmp_path / "w.txt", VDD)["e"] == pytest.approx(2.4, rel=0.02)
+def read_rises(lows=READ_LOWS, highs=READ_HIGHS):
+    rises = [lows[0]]
+    for k in range(1, len(lows)):
+        rises.append(rises[-1] + highs[k - 1] + lows[k])
+    return rises
 
 
-def test_read_mode_swing_is_the_lower_line_at_clock_fall(tmp_path):
-    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, swing=(0.12, 0.07)))
+def read_wave(access=None, answers=None, gaps=None, swings=None, currents=None, lows=READ_LOWS, highs=READ_HIGHS,
+              xfer_at=0.5e-9, extra=()):
+    """The read bench's ten cycles: cycle k reads k % 2 == 0 (1 on even cycles) and answers after access[k].
+
+    In each cycle the wordline is up from 0.3 to 0.6 ns, XFER from xfer_at to 1.0 ns, SAE from 1.0 ns + gaps[k] to
+    CLK fall, and RST is low from 0.05 ns to 0.15 ns after CLK fall. The cell's line is swings[k][0] down at CLK fall,
+    the other line swings[k][1]. currents maps a supply's probe to a function of time (default zero)."""
+    count = len(lows)
+    access = [1.5e-9] * count if access is None else access
+    answers = [1 - k % 2 for k in range(count)] if answers is None else answers
+    gaps = [0.1e-9] * count if gaps is None else gaps
+    swings = [(0.1, 0.05)] * count if swings is None else swings
+    rises = read_rises(lows, highs)
+    dense = [np.arange(rise - 1e-9, rise + high + 1.2e-9, 10e-12) for rise, high in zip(rises, highs)]
+    time = np.unique(np.round(np.concatenate([*dense, np.arange(0, rises[-1] + highs[-1] + 3e-9, 1e-9)]), 13))
+    clock, q, qb, expq, wl, xfer, sae = (np.zeros_like(time) for _ in range(7))
+    rst = np.full_like(time, VDD)
+    bl, blb = np.full_like(time, VDD), np.full_like(time, VDD)
+    for k, (rise, high) in enumerate(zip(rises, highs)):
+        value = 1 - k % 2
+        clock += waves.pulse(time, rise - 25e-12, rise + high - 25e-12, 0, VDD)
+        wl += waves.pulse(time, rise + 0.3e-9, rise + 0.6e-9, 0, VDD)
+        xfer += waves.pulse(time, rise + xfer_at, rise + 1.0e-9, 0, VDD)
+        sae += waves.pulse(time, rise + 1.0e-9 + gaps[k], rise + high, 0, VDD)
+        rst -= waves.pulse(time, rise + 0.05e-9, rise + high + 0.15e-9, 0, VDD)
+        expq += waves.pulse(time, rise - 0.1e-9, rise + high + 1e-9, 0, VDD * value)
+        if answers[k] is not None:
+            out = q if answers[k] else qb
+            out += waves.pulse(time, rise + access[k] - 25e-12, rise + high, 0, VDD)
+        cell, other = (blb, bl) if value else (bl, blb)
+        cell -= waves.pulse(time, rise + 0.5e-9, rise + high + 0.3e-9, 0, swings[k][0], edge=1e-9)
+        other -= waves.pulse(time, rise + 0.5e-9, rise + high + 0.3e-9, 0, swings[k][1], edge=1e-9)
+    columns = {"time": time, "v(clk)": clock, "v(q)": q, "v(qb)": qb, "v(bl0)": bl, "v(blb0)": blb, "v(expq)": expq,
+               "v(xfer)": xfer, "v(sae)": sae, "v(rst)": rst, "v(wl0)": wl, "v(wl1)": np.zeros_like(time),
+               "v(xcore.sn)": np.full_like(time, 0.30), "v(xcore.snb)": np.full_like(time, 0.36),
+               "v(xcore.rdl)": np.full_like(time, 0.98), "v(xcore.rdlb)": np.full_like(time, 1.05)}
+    for probe in read.SUPPLIES.values():
+        columns[probe] = (currents or {}).get(probe, lambda t: np.zeros_like(t))(time)
+    columns.update({name: function(time) for name, function in extra})
+    return columns
+
+
+@pytest.mark.parametrize("slow", [0, 3, 5, 6, 9])
+def test_read_mode_takes_the_worst_access_of_all_reads_and_of_each_group(slow, tmp_path):
+    access = [1.5e-9 - 0.05e-9 * (k % 3) for k in range(10)]
+    access[slow] = 2.1e-9
+    waves.write(tmp_path / "w.txt", read_wave(access=access))
     result = read.mode(tmp_path / "w.txt", VDD)
-    assert result["swing"] == pytest.approx(120, abs=2)
-    assert result["ref"] == pytest.approx(70, abs=2)
+    assert result["t"] == pytest.approx(2.1, abs=0.02)
+    assert result["t_short"] == pytest.approx(2.1 if slow in read.SHORT else max(access[4], access[5]) * 1e9, abs=0.02)
+    assert result["t_long"] == pytest.approx(2.1 if slow in read.LONG else max(access[6], access[7]) * 1e9, abs=0.02)
 
 
-@pytest.mark.parametrize("line", ["v(xs.xcore.rdl)", "v(xs.xcore.rdlb)"])
-def test_read_mode_kick_is_the_rise_of_either_read_line_after_sae(line, tmp_path):
-    # 40 mV rise 1.5 ns after SAE on one line; a 90 mV dip before SAE must not count
+@pytest.mark.parametrize("short, long", [(4, 7), (5, 6)])
+def test_read_mode_gap_is_the_smallest_and_each_group_has_its_own(short, long, tmp_path):
+    gaps = [0.12e-9] * 10
+    gaps[short], gaps[long], gaps[2] = 0.06e-9, 0.04e-9, 0.09e-9
+    waves.write(tmp_path / "w.txt", read_wave(gaps=gaps))
+    result = read.mode(tmp_path / "w.txt", VDD)
+    assert result["sae_xfer"] == pytest.approx(40, abs=3)
+    assert result["sae_xfer_short"] == pytest.approx(60, abs=3)
+    assert result["sae_xfer_long"] == pytest.approx(40, abs=3)
+
+
+def test_read_mode_energy_is_a_whole_period_after_a_read_split_by_block(tmp_path):
+    rises = read_rises()
+    window = lambda time, start, amps: amps * ((time > start + 1e-9) & (time < start + 2e-9))
+    # cycle 1: 1 mA on the columns and 0.5 mA on the chain for 1 ns; cycle 2: 2 mA on the core
+    currents = {"i(vcol)": lambda t: -window(t, rises[1], 1e-3), "i(vchain)": lambda t: -window(t, rises[1], 0.5e-3),
+                "i(vcore)": lambda t: -window(t, rises[2], 2e-3)}
+    waves.write(tmp_path / "w.txt", read_wave(currents=currents))
+    result = read.mode(tmp_path / "w.txt", VDD)
+    assert result["e"] == pytest.approx(2.4, rel=0.02)
+    assert result["e_core"] == pytest.approx(2400, rel=0.02)
+    assert result["e_columns"] == pytest.approx(0, abs=1)
+    assert result["e_chain"] == pytest.approx(0, abs=1)
+    currents["i(vchain)"] = lambda t: -window(t, rises[1], 1.5e-3)
+    waves.write(tmp_path / "w.txt", read_wave(currents=currents))
+    result = read.mode(tmp_path / "w.txt", VDD)
+    assert result["e"] == pytest.approx(3.0, rel=0.02)
+    assert (result["e_columns"], result["e_chain"], result["e_core"]) == pytest.approx((1200, 1800, 0), rel=0.02, abs=1)
+
+
+@pytest.mark.parametrize("low", [3, 8])
+def test_read_mode_swing_is_the_lower_line_at_clock_fall_long_high_included(low, tmp_path):
+    swings = [(0.12, 0.07)] * 10
+    swings[low] = (0.21, 0.08)
+    waves.write(tmp_path / "w.txt", read_wave(swings=swings))
+    result = read.mode(tmp_path / "w.txt", VDD)
+    assert result["swing"] == pytest.approx(210, abs=2)
+    assert result["ref"] == pytest.approx(80, abs=2)
+    assert result["swing_high"] == pytest.approx(210 if low in read.HIGH else 120, abs=2)
+
+
+@pytest.mark.parametrize("line", ["v(xcore.rdl)", "v(xcore.rdlb)"])
+def test_read_mode_kick_is_the_rise_of_either_read_line_just_after_sae(line, tmp_path):
+    # 40 mV rise 1 ns after SAE on one line; a 90 mV dip before SAE and a slow 70 mV recovery late in a long
+    # CLK high must not count
+    rises = read_rises()
     def bump(time):
-        base = 1.0 - waves.pulse(time, 2.6e-9, 2.9e-9, 0, 0.09)
-        for index in range(4):
-            base = base + waves.pulse(time, 2e-9 + index * PERIOD + 2.5e-9, 2e-9 + index * PERIOD + 5e-9, 0, 0.04)
-        return base
-    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, extra=[(line, bump)]))
+        base = 1.0 - waves.pulse(time, rises[0] + 0.6e-9, rises[0] + 0.9e-9, 0, 0.09)
+        for k, rise in enumerate(rises):
+            base = base + waves.pulse(time, rise + 2.0e-9, rise + READ_HIGHS[k], 0, 0.04)
+        return base + waves.pulse(time, rises[8] + 10e-9, rises[8] + 49e-9, 0, 0.07, edge=5e-9)
+    waves.write(tmp_path / "w.txt", read_wave(extra=[(line, bump)]))
     assert read.mode(tmp_path / "w.txt", VDD)["kick"] == pytest.approx(40, abs=2)
 
 
 def test_read_mode_reports_and_enforces_the_sequence(tmp_path):
-    waves.write(tmp_path / "w.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4))
+    waves.write(tmp_path / "w.txt", read_wave())
     result = read.mode(tmp_path / "w.txt", VDD)
     assert result["xfer_wl"] == pytest.approx(200, abs=5)
     assert result["sae_xfer"] == pytest.approx(100, abs=5)
     assert result["rst_sae"] == pytest.approx(150, abs=5)
     assert result["sn_cm"] == pytest.approx(330, abs=1)
-    waves.write(tmp_path / "early.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, xfer_at=0.2e-9))
+    waves.write(tmp_path / "early.txt", read_wave(xfer_at=0.2e-9))
     assert read.mode(tmp_path / "early.txt", VDD) is None
-    waves.write(tmp_path / "before.txt", slice_wave([1, 0, 1, 0], [0.8e-9] * 4))
+    gaps = [0.1e-9] * 10
+    gaps[7] = -0.05e-9
+    waves.write(tmp_path / "order.txt", read_wave(gaps=gaps))
+    assert read.mode(tmp_path / "order.txt", VDD) is None
+    waves.write(tmp_path / "before.txt", read_wave(access=[0.8e-9] * 10))
     assert read.mode(tmp_path / "before.txt", VDD) is None
 
 
 def test_read_mode_fails_on_a_wrong_or_missing_read(tmp_path):
-    waves.write(tmp_path / "wrong.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, answers=[1, 0, 0, 0]))
+    answers = [1 - k % 2 for k in range(10)]
+    answers[6] = 0
+    waves.write(tmp_path / "wrong.txt", read_wave(answers=answers))
     assert read.mode(tmp_path / "wrong.txt", VDD) is None
-    waves.write(tmp_path / "none.txt", slice_wave([1, 0, 1, 0], [1.5e-9] * 4, answers=[1, None, 1, 0]))
+    answers[6] = None
+    waves.write(tmp_path / "none.txt", read_wave(answers=answers))
     assert read.mode(tmp_path / "none.txt", VDD) is None
-    waves.write(tmp_path / "short.txt", slice_wave([1, 0, 1], [1.5e-9] * 3))
+
+
+def test_read_mode_refuses_a_run_of_the_wrong_shape(tmp_path):
+    waves.write(tmp_path / "short.txt", read_wave(lows=READ_LOWS[:9], highs=READ_HIGHS[:9]))
     with pytest.raises(measure.MeasureError):
         read.mode(tmp_path / "short.txt", VDD)
+    lows = list(READ_LOWS)
+    lows[6] = 3e-9
+    waves.write(tmp_path / "nolong.txt", read_wave(lows=lows))
+    with pytest.raises(measure.MeasureError, match="CLK low or high"):
+        read.mode(tmp_path / "nolong.txt", VDD)
+    highs = [6e-9] * 10
+    waves.write(tmp_path / "nohigh.txt", read_wave(highs=highs))
+    with pytest.raises(measure.MeasureError, match="CLK low or high"):
+        read.mode(tmp_path / "nohigh.txt", VDD)
+    wave = read_wave()
+    del wave["i(vchain)"]
+    waves.write(tmp_path / "nochain.txt", wave)
+    with pytest.raises(measure.MeasureError, match="i\\(vchain\\)"):
+        read.mode(tmp_path / "nochain.txt", VDD)
+
+
+def test_read_names_every_figure_by_mode():
+    names = [figure.format("eco") for figure in read.FIGURES.values()]
+    assert {"t_eco_ns", "t_eco_short_ns", "t_eco_long_ns", "sae_xfer_eco_ps", "sae_xfer_eco_short_ps",
+            "sae_xfer_eco_long_ps", "swing_eco_mv", "e_eco_pj", "e_eco_chain_fj", "e_eco_columns_fj"} <= set(names)
+    assert len(set(names)) == len(names)
 
 
 def test_rw_counts_the_checked_reads(tmp_path):

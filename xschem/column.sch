@@ -26,24 +26,24 @@ C {ipin.sym} -600 140 0 0 {name=p19 lab=PCHB}
 C {iopin.sym} -600 170 0 0 {name=p20 lab=VDD}
 C {iopin.sym} -600 200 0 0 {name=p21 lab=VSS}
 T {precharge and equalize, PCHB low} 0 -680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -600 0 0 {name=l1 lab=PCHB}
 C {lab_pin.sym} 20 -630 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -600 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -570 0 0 {name=l4 lab=BL}
-T {precharge, 1 ns at wcs} 50 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge: a written line back within 25 mV in 2 ns of CLK low, ss_cold} 50 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M2 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -600 0 0 {name=l5 lab=PCHB}
 C {lab_pin.sym} 320 -630 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 320 -600 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 -570 0 0 {name=l8 lab=BLB}
-T {precharge, 1 ns at wcs} 350 -590 0 0 0.2 0.2 {}
+T {precharge, as M1} 350 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -600 0 0 {name=l9 lab=PCHB}
 C {lab_pin.sym} 620 -630 0 0 {name=l10 lab=BL}
 C {lab_pin.sym} 620 -600 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 620 -570 0 0 {name=l12 lab=BLB}
-T {equalizer, half the precharge} 650 -590 0 0 0.2 0.2 {}
+T {equalizer: the pair within 1 mV of each other after a write} 650 -590 0 0 0.2 0.2 {}
 T {bit line wire, Metal2, estimate: (128 x 1.10 um + 20 um periphery) x 0.35 fF/um = 56 fF} 0 -520 0 0 0.2 0.2 {}
 T {1.10 um: two contacted poly pitches of a thin cell; 0.35 fF/um: kit's Magic rules, lines 0.3 um apart} 0 -495 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 -420 0 0 {name=C1 model=cparasitic C=56f spiceprefix=X}
