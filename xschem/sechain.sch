@@ -157,7 +157,7 @@ C {lab_pin.sym} -120 160 0 0 {name=l105 lab=S3}
 C {lab_pin.sym} -80 130 2 0 {name=l106 lab=VDD}
 C {lab_pin.sym} -80 160 2 0 {name=l107 lab=VDD}
 C {lab_pin.sym} -80 190 2 0 {name=l108 lab=S4B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=M28 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=M28 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 160 0 0 {name=l109 lab=S3}
 C {lab_pin.sym} 120 130 2 0 {name=l110 lab=S4B}
 C {lab_pin.sym} 120 160 2 0 {name=l111 lab=VSS}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 280 160 0 0 {name=l113 lab=CK}
 C {lab_pin.sym} 320 130 2 0 {name=l114 lab=N4M}
 C {lab_pin.sym} 320 160 2 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 320 190 2 0 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 160 0 0 {name=M30 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 160 0 0 {name=M30 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 160 0 0 {name=l117 lab=S4B}
 C {lab_pin.sym} 520 130 2 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 520 160 2 0 {name=l119 lab=VDD}
@@ -188,18 +188,18 @@ C {lab_pin.sym} 1080 160 0 0 {name=l129 lab=S4}
 C {lab_pin.sym} 1120 130 2 0 {name=l130 lab=VDD}
 C {lab_pin.sym} 1120 160 2 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 1120 190 2 0 {name=l132 lab=S5B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=M34 l=0.52u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=M34 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 160 0 0 {name=l133 lab=S4}
 C {lab_pin.sym} 1320 130 2 0 {name=l134 lab=S5B}
 C {lab_pin.sym} 1320 160 2 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 1320 190 2 0 {name=l136 lab=N5M}
-T {S5: tap 1 (FAST)} 1340 200 0 0 0.2 0.2 {}
+T {S5: tap 1 (FAST), sets how long XFER stays open at ss_cold} 1340 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 160 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 160 0 0 {name=l137 lab=CK}
 C {lab_pin.sym} 1520 130 2 0 {name=l138 lab=N5M}
 C {lab_pin.sym} 1520 160 2 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 1520 190 2 0 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 160 0 0 {name=M36 l=0.52u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 160 0 0 {name=M36 l=0.72u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 160 0 0 {name=l141 lab=S5B}
 C {lab_pin.sym} 1720 130 2 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 1720 160 2 0 {name=l143 lab=VDD}
@@ -219,7 +219,7 @@ C {lab_pin.sym} -320 320 0 0 {name=l153 lab=S5}
 C {lab_pin.sym} -280 290 2 0 {name=l154 lab=VDD}
 C {lab_pin.sym} -280 320 2 0 {name=l155 lab=VDD}
 C {lab_pin.sym} -280 350 2 0 {name=l156 lab=S6B}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 320 0 0 {name=M40 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 320 0 0 {name=M40 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 320 0 0 {name=l157 lab=S5}
 C {lab_pin.sym} -80 290 2 0 {name=l158 lab=S6B}
 C {lab_pin.sym} -80 320 2 0 {name=l159 lab=VSS}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 80 320 0 0 {name=l161 lab=CK}
 C {lab_pin.sym} 120 290 2 0 {name=l162 lab=N6M}
 C {lab_pin.sym} 120 320 2 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 120 350 2 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=M42 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=M42 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 320 0 0 {name=l165 lab=S6B}
 C {lab_pin.sym} 320 290 2 0 {name=l166 lab=VDD}
 C {lab_pin.sym} 320 320 2 0 {name=l167 lab=VDD}
@@ -436,142 +436,123 @@ C {lab_pin.sym} 1480 1520 0 0 {name=l321 lab=SP}
 C {lab_pin.sym} 1520 1490 2 0 {name=l322 lab=XFER}
 C {lab_pin.sym} 1520 1520 2 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 1520 1550 2 0 {name=l324 lab=VSS}
-T {sense enable waits for XFER itself: XFB gates SG, so SAE rises only after XFER has fallen, whatever XFER drives} -300 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 1820 0 0 {name=M82 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -320 1820 0 0 {name=l325 lab=XFER}
+T {sense enable: SAE = SP.CK one inverter and the nor later than XFER falls} -300 1720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 1820 0 0 {name=M82 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 1820 0 0 {name=l325 lab=SP}
 C {lab_pin.sym} -280 1790 2 0 {name=l326 lab=VDD}
 C {lab_pin.sym} -280 1820 2 0 {name=l327 lab=VDD}
-C {lab_pin.sym} -280 1850 2 0 {name=l328 lab=XFB}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1820 0 0 {name=M83 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 1820 0 0 {name=l329 lab=XFER}
-C {lab_pin.sym} -80 1790 2 0 {name=l330 lab=XFB}
+C {lab_pin.sym} -280 1850 2 0 {name=l328 lab=SPD}
+T {SPD: the delay that keeps SAE over 50 ps behind XFER at ff, -40 C} -260 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1820 0 0 {name=M83 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 1820 0 0 {name=l329 lab=SP}
+C {lab_pin.sym} -80 1790 2 0 {name=l330 lab=SPD}
 C {lab_pin.sym} -80 1820 2 0 {name=l331 lab=VSS}
 C {lab_pin.sym} -80 1850 2 0 {name=l332 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1820 0 0 {name=M84 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 1820 0 0 {name=l333 lab=SP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1820 0 0 {name=M84 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 1820 0 0 {name=l333 lab=CKB}
 C {lab_pin.sym} 120 1790 2 0 {name=l334 lab=VDD}
 C {lab_pin.sym} 120 1820 2 0 {name=l335 lab=VDD}
-C {lab_pin.sym} 120 1850 2 0 {name=l336 lab=SG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1820 0 0 {name=M85 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1820 0 0 {name=l337 lab=XFB}
-C {lab_pin.sym} 320 1790 2 0 {name=l338 lab=VDD}
+C {lab_pin.sym} 120 1850 2 0 {name=l336 lab=WX13}
+T {SAE falls with CKB at once when CLK falls} 140 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1820 0 0 {name=M85 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1820 0 0 {name=l337 lab=SPD}
+C {lab_pin.sym} 320 1790 2 0 {name=l338 lab=WX13}
 C {lab_pin.sym} 320 1820 2 0 {name=l339 lab=VDD}
-C {lab_pin.sym} 320 1850 2 0 {name=l340 lab=SG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1820 0 0 {name=M86 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1820 0 0 {name=l341 lab=XFB}
-C {lab_pin.sym} 520 1790 2 0 {name=l342 lab=SG}
+C {lab_pin.sym} 320 1850 2 0 {name=l340 lab=SAE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1820 0 0 {name=M86 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1820 0 0 {name=l341 lab=SPD}
+C {lab_pin.sym} 520 1790 2 0 {name=l342 lab=SAE}
 C {lab_pin.sym} 520 1820 2 0 {name=l343 lab=VSS}
-C {lab_pin.sym} 520 1850 2 0 {name=l344 lab=WX12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1820 0 0 {name=M87 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 1820 0 0 {name=l345 lab=SP}
-C {lab_pin.sym} 720 1790 2 0 {name=l346 lab=WX12}
+C {lab_pin.sym} 520 1850 2 0 {name=l344 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1820 0 0 {name=M87 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1820 0 0 {name=l345 lab=CKB}
+C {lab_pin.sym} 720 1790 2 0 {name=l346 lab=SAE}
 C {lab_pin.sym} 720 1820 2 0 {name=l347 lab=VSS}
 C {lab_pin.sym} 720 1850 2 0 {name=l348 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1820 0 0 {name=M88 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 1820 0 0 {name=l349 lab=CKB}
-C {lab_pin.sym} 920 1790 2 0 {name=l350 lab=VDD}
-C {lab_pin.sym} 920 1820 2 0 {name=l351 lab=VDD}
-C {lab_pin.sym} 920 1850 2 0 {name=l352 lab=WX13}
-T {SAE falls with CKB at once when CLK falls} 940 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1820 0 0 {name=M89 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 1820 0 0 {name=l353 lab=SG}
-C {lab_pin.sym} 1120 1790 2 0 {name=l354 lab=WX13}
-C {lab_pin.sym} 1120 1820 2 0 {name=l355 lab=VDD}
-C {lab_pin.sym} 1120 1850 2 0 {name=l356 lab=SAE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1820 0 0 {name=M90 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1820 0 0 {name=l357 lab=SG}
-C {lab_pin.sym} 1320 1790 2 0 {name=l358 lab=SAE}
-C {lab_pin.sym} 1320 1820 2 0 {name=l359 lab=VSS}
-C {lab_pin.sym} 1320 1850 2 0 {name=l360 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1820 0 0 {name=M91 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 1820 0 0 {name=l361 lab=CKB}
-C {lab_pin.sym} 1520 1790 2 0 {name=l362 lab=SAE}
-C {lab_pin.sym} 1520 1820 2 0 {name=l363 lab=VSS}
-C {lab_pin.sym} 1520 1850 2 0 {name=l364 lab=VSS}
 T {reset: RST rises only once SAE is low} -300 2020 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 2120 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -320 2120 0 0 {name=l365 lab=CK}
-C {lab_pin.sym} -280 2090 2 0 {name=l366 lab=VDD}
-C {lab_pin.sym} -280 2120 2 0 {name=l367 lab=VDD}
-C {lab_pin.sym} -280 2150 2 0 {name=l368 lab=WX14}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 2120 0 0 {name=M93 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -120 2120 0 0 {name=l369 lab=SAE}
-C {lab_pin.sym} -80 2090 2 0 {name=l370 lab=WX14}
-C {lab_pin.sym} -80 2120 2 0 {name=l371 lab=VDD}
-C {lab_pin.sym} -80 2150 2 0 {name=l372 lab=RST}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2120 0 0 {name=M94 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 2120 0 0 {name=l373 lab=CK}
-C {lab_pin.sym} 120 2090 2 0 {name=l374 lab=RST}
-C {lab_pin.sym} 120 2120 2 0 {name=l375 lab=VSS}
-C {lab_pin.sym} 120 2150 2 0 {name=l376 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2120 0 0 {name=M95 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2120 0 0 {name=l377 lab=SAE}
-C {lab_pin.sym} 320 2090 2 0 {name=l378 lab=RST}
-C {lab_pin.sym} 320 2120 2 0 {name=l379 lab=VSS}
-C {lab_pin.sym} 320 2150 2 0 {name=l380 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 2120 0 0 {name=M88 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 2120 0 0 {name=l349 lab=CK}
+C {lab_pin.sym} -280 2090 2 0 {name=l350 lab=VDD}
+C {lab_pin.sym} -280 2120 2 0 {name=l351 lab=VDD}
+C {lab_pin.sym} -280 2150 2 0 {name=l352 lab=WX14}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2120 0 0 {name=M89 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 2120 0 0 {name=l353 lab=SAE}
+C {lab_pin.sym} -80 2090 2 0 {name=l354 lab=WX14}
+C {lab_pin.sym} -80 2120 2 0 {name=l355 lab=VDD}
+C {lab_pin.sym} -80 2150 2 0 {name=l356 lab=RST}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2120 0 0 {name=M90 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 2120 0 0 {name=l357 lab=CK}
+C {lab_pin.sym} 120 2090 2 0 {name=l358 lab=RST}
+C {lab_pin.sym} 120 2120 2 0 {name=l359 lab=VSS}
+C {lab_pin.sym} 120 2150 2 0 {name=l360 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2120 0 0 {name=M91 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2120 0 0 {name=l361 lab=SAE}
+C {lab_pin.sym} 320 2090 2 0 {name=l362 lab=RST}
+C {lab_pin.sym} 320 2120 2 0 {name=l363 lab=VSS}
+C {lab_pin.sym} 320 2150 2 0 {name=l364 lab=VSS}
 T {precharge: PCHB falls once CK, WLEN and WEN are low; from CKB, WLENB and WENB, so that it falls early after a write} -300 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 2420 0 0 {name=M96 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -320 2420 0 0 {name=l381 lab=CKB}
-C {lab_pin.sym} -280 2390 2 0 {name=l382 lab=VDD}
-C {lab_pin.sym} -280 2420 2 0 {name=l383 lab=VDD}
-C {lab_pin.sym} -280 2450 2 0 {name=l384 lab=PX}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 2420 0 0 {name=M97 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -120 2420 0 0 {name=l385 lab=WLENB}
-C {lab_pin.sym} -80 2390 2 0 {name=l386 lab=VDD}
-C {lab_pin.sym} -80 2420 2 0 {name=l387 lab=VDD}
-C {lab_pin.sym} -80 2450 2 0 {name=l388 lab=PX}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2420 0 0 {name=M98 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 2420 0 0 {name=l389 lab=WENB}
-C {lab_pin.sym} 120 2390 2 0 {name=l390 lab=VDD}
-C {lab_pin.sym} 120 2420 2 0 {name=l391 lab=VDD}
-C {lab_pin.sym} 120 2450 2 0 {name=l392 lab=PX}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2420 0 0 {name=M99 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2420 0 0 {name=l393 lab=CKB}
-C {lab_pin.sym} 320 2390 2 0 {name=l394 lab=PX}
-C {lab_pin.sym} 320 2420 2 0 {name=l395 lab=VSS}
-C {lab_pin.sym} 320 2450 2 0 {name=l396 lab=WX15}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2420 0 0 {name=M100 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 2420 0 0 {name=l397 lab=WLENB}
-C {lab_pin.sym} 520 2390 2 0 {name=l398 lab=WX15}
-C {lab_pin.sym} 520 2420 2 0 {name=l399 lab=VSS}
-C {lab_pin.sym} 520 2450 2 0 {name=l400 lab=WX16}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2420 0 0 {name=M101 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 2420 0 0 {name=l401 lab=WENB}
-C {lab_pin.sym} 720 2390 2 0 {name=l402 lab=WX16}
-C {lab_pin.sym} 720 2420 2 0 {name=l403 lab=VSS}
-C {lab_pin.sym} 720 2450 2 0 {name=l404 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2420 0 0 {name=M102 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 2420 0 0 {name=l405 lab=PX}
-C {lab_pin.sym} 920 2390 2 0 {name=l406 lab=VDD}
-C {lab_pin.sym} 920 2420 2 0 {name=l407 lab=VDD}
-C {lab_pin.sym} 920 2450 2 0 {name=l408 lab=PN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2420 0 0 {name=M103 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 2420 0 0 {name=l409 lab=PX}
-C {lab_pin.sym} 1120 2390 2 0 {name=l410 lab=PN}
-C {lab_pin.sym} 1120 2420 2 0 {name=l411 lab=VSS}
-C {lab_pin.sym} 1120 2450 2 0 {name=l412 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2420 0 0 {name=M104 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2420 0 0 {name=l413 lab=PN}
-C {lab_pin.sym} 1320 2390 2 0 {name=l414 lab=VDD}
-C {lab_pin.sym} 1320 2420 2 0 {name=l415 lab=VDD}
-C {lab_pin.sym} 1320 2450 2 0 {name=l416 lab=PCHB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 2420 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 2420 0 0 {name=l365 lab=CKB}
+C {lab_pin.sym} -280 2390 2 0 {name=l366 lab=VDD}
+C {lab_pin.sym} -280 2420 2 0 {name=l367 lab=VDD}
+C {lab_pin.sym} -280 2450 2 0 {name=l368 lab=PX}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2420 0 0 {name=M93 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 2420 0 0 {name=l369 lab=WLENB}
+C {lab_pin.sym} -80 2390 2 0 {name=l370 lab=VDD}
+C {lab_pin.sym} -80 2420 2 0 {name=l371 lab=VDD}
+C {lab_pin.sym} -80 2450 2 0 {name=l372 lab=PX}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2420 0 0 {name=M94 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 2420 0 0 {name=l373 lab=WENB}
+C {lab_pin.sym} 120 2390 2 0 {name=l374 lab=VDD}
+C {lab_pin.sym} 120 2420 2 0 {name=l375 lab=VDD}
+C {lab_pin.sym} 120 2450 2 0 {name=l376 lab=PX}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2420 0 0 {name=M95 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2420 0 0 {name=l377 lab=CKB}
+C {lab_pin.sym} 320 2390 2 0 {name=l378 lab=PX}
+C {lab_pin.sym} 320 2420 2 0 {name=l379 lab=VSS}
+C {lab_pin.sym} 320 2450 2 0 {name=l380 lab=WX15}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2420 0 0 {name=M96 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2420 0 0 {name=l381 lab=WLENB}
+C {lab_pin.sym} 520 2390 2 0 {name=l382 lab=WX15}
+C {lab_pin.sym} 520 2420 2 0 {name=l383 lab=VSS}
+C {lab_pin.sym} 520 2450 2 0 {name=l384 lab=WX16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2420 0 0 {name=M97 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2420 0 0 {name=l385 lab=WENB}
+C {lab_pin.sym} 720 2390 2 0 {name=l386 lab=WX16}
+C {lab_pin.sym} 720 2420 2 0 {name=l387 lab=VSS}
+C {lab_pin.sym} 720 2450 2 0 {name=l388 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2420 0 0 {name=M98 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 2420 0 0 {name=l389 lab=PX}
+C {lab_pin.sym} 920 2390 2 0 {name=l390 lab=VDD}
+C {lab_pin.sym} 920 2420 2 0 {name=l391 lab=VDD}
+C {lab_pin.sym} 920 2450 2 0 {name=l392 lab=PN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2420 0 0 {name=M99 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 2420 0 0 {name=l393 lab=PX}
+C {lab_pin.sym} 1120 2390 2 0 {name=l394 lab=PN}
+C {lab_pin.sym} 1120 2420 2 0 {name=l395 lab=VSS}
+C {lab_pin.sym} 1120 2450 2 0 {name=l396 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2420 0 0 {name=M100 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2420 0 0 {name=l397 lab=PN}
+C {lab_pin.sym} 1320 2390 2 0 {name=l398 lab=VDD}
+C {lab_pin.sym} 1320 2420 2 0 {name=l399 lab=VDD}
+C {lab_pin.sym} 1320 2450 2 0 {name=l400 lab=PCHB}
 T {PCHB driver: four columns of precharge gates, 14 um} 1340 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2420 0 0 {name=M105 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 2420 0 0 {name=l417 lab=PN}
-C {lab_pin.sym} 1520 2390 2 0 {name=l418 lab=PCHB}
-C {lab_pin.sym} 1520 2420 2 0 {name=l419 lab=VSS}
-C {lab_pin.sym} 1520 2450 2 0 {name=l420 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2420 0 0 {name=M101 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2420 0 0 {name=l401 lab=PN}
+C {lab_pin.sym} 1520 2390 2 0 {name=l402 lab=PCHB}
+C {lab_pin.sym} 1520 2420 2 0 {name=l403 lab=VSS}
+C {lab_pin.sym} 1520 2450 2 0 {name=l404 lab=VSS}
 T {wire loads of the control lines, estimates} -300 2620 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -300 2760 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -300 2730 0 0 {name=l421 lab=PCHB}
-C {lab_pin.sym} -300 2790 0 0 {name=l422 lab=VSS}
+C {lab_pin.sym} -300 2730 0 0 {name=l405 lab=PCHB}
+C {lab_pin.sym} -300 2790 0 0 {name=l406 lab=VSS}
 T {PCHB across four columns, 30 um} -260 2745 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -100 2760 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} -100 2730 0 0 {name=l423 lab=SAE}
-C {lab_pin.sym} -100 2790 0 0 {name=l424 lab=VSS}
+C {lab_pin.sym} -100 2730 0 0 {name=l407 lab=SAE}
+C {lab_pin.sym} -100 2790 0 0 {name=l408 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 100 2760 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 100 2730 0 0 {name=l425 lab=XFER}
-C {lab_pin.sym} 100 2790 0 0 {name=l426 lab=VSS}
+C {lab_pin.sym} 100 2730 0 0 {name=l409 lab=XFER}
+C {lab_pin.sym} 100 2790 0 0 {name=l410 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 2760 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 300 2730 0 0 {name=l427 lab=RST}
-C {lab_pin.sym} 300 2790 0 0 {name=l428 lab=VSS}
+C {lab_pin.sym} 300 2730 0 0 {name=l411 lab=RST}
+C {lab_pin.sym} 300 2790 0 0 {name=l412 lab=VSS}
