@@ -224,7 +224,7 @@ foreach {side name line} {-1 transfer rdl 1 transferb rdlb} {
 # transfer switch and reset, mirrored
 foreach {side switch reset} {-1 switch reset 1 switchb resetb} {
     mos $switch n [expr {$middle + $side * 1.8}] $row(switch) 1.0 0.13 2
-    mos $reset n [expr {$middle + $side * 3.5}] $row(switch) 0.5 0.13 1
+    mos $reset n [expr {$middle + $side * 3.5}] $row(switch) 1.0 0.13 1
     foreach c {0 2} { source_drain $switch $c $at(sn6) }
     source_drain $switch 1 $at(dl)
     source_drain $reset [expr {$side < 0 ? 1 : 0}] $at(sn6)

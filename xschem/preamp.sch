@@ -35,13 +35,13 @@ C {lab_pin.sym} 380 -60 0 0 {name=l13 lab=XFER}
 C {lab_pin.sym} 420 -90 2 0 {name=l14 lab=DR}
 C {lab_pin.sym} 420 -60 2 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 -30 2 0 {name=l16 lab=SNB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 80 0 0 {name=l17 lab=RST}
 C {lab_pin.sym} 20 50 2 0 {name=l18 lab=SN}
 C {lab_pin.sym} 20 80 2 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 110 2 0 {name=l20 lab=VSS}
-T {reset, clears 30 fF in 0.3 ns at ss} 60 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset, clears 60 fF to 1 mV within a 2 ns CLK low at ss_hot} 60 65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 80 0 0 {name=l21 lab=RST}
 C {lab_pin.sym} 420 50 2 0 {name=l22 lab=SNB}
 C {lab_pin.sym} 420 80 2 0 {name=l23 lab=VSS}

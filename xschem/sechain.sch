@@ -58,7 +58,7 @@ C {lab_pin.sym} 280 -600 0 0 {name=l29 lab=ECO}
 C {lab_pin.sym} 320 -630 2 0 {name=l30 lab=ECOB}
 C {lab_pin.sym} 320 -600 2 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 -570 2 0 {name=l32 lab=VSS}
-T {window tap: three minimum stages, so the read window keeps its spread over the corners} -300 -400 0 0 0.3 0.3 {}
+T {window tap: three stages, the last with a long pull-down} -300 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -300 0 0 {name=l33 lab=CK}
 C {lab_pin.sym} -280 -330 2 0 {name=l34 lab=VDD}
@@ -125,12 +125,12 @@ C {lab_pin.sym} 2080 -300 0 0 {name=l81 lab=S2}
 C {lab_pin.sym} 2120 -330 2 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 2120 -300 2 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 2120 -270 2 0 {name=l84 lab=S3B}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -140 0 0 {name=M22 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -140 0 0 {name=M22 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 -140 0 0 {name=l85 lab=S2}
 C {lab_pin.sym} -280 -170 2 0 {name=l86 lab=S3B}
 C {lab_pin.sym} -280 -140 2 0 {name=l87 lab=VSS}
 C {lab_pin.sym} -280 -110 2 0 {name=l88 lab=N3M}
-T {S3: end of the read window; L 0.2 um sets its width} -260 -100 0 0 0.2 0.2 {}
+T {S3: end of the read window; L 0.8 um lets the wordline reach VDD at ss_cold, so the cell moves about 2x the charge of a triangular pulse} -260 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -140 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 -140 0 0 {name=l89 lab=CK}
 C {lab_pin.sym} -80 -170 2 0 {name=l90 lab=N3M}
@@ -469,13 +469,13 @@ C {lab_pin.sym} 680 1820 0 0 {name=l345 lab=CKB}
 C {lab_pin.sym} 720 1790 2 0 {name=l346 lab=SAE}
 C {lab_pin.sym} 720 1820 2 0 {name=l347 lab=VSS}
 C {lab_pin.sym} 720 1850 2 0 {name=l348 lab=VSS}
-T {reset: RST rises only once SAE is low} -300 2020 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 2120 0 0 {name=M88 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset: RST rises only once SAE is low, soon enough to clear SN and SNB in a 2 ns CLK low} -300 2020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 2120 0 0 {name=M88 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 2120 0 0 {name=l349 lab=CK}
 C {lab_pin.sym} -280 2090 2 0 {name=l350 lab=VDD}
 C {lab_pin.sym} -280 2120 2 0 {name=l351 lab=VDD}
 C {lab_pin.sym} -280 2150 2 0 {name=l352 lab=WX14}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 2120 0 0 {name=M89 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2120 0 0 {name=M89 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 2120 0 0 {name=l353 lab=SAE}
 C {lab_pin.sym} -80 2090 2 0 {name=l354 lab=WX14}
 C {lab_pin.sym} -80 2120 2 0 {name=l355 lab=VDD}

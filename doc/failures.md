@@ -145,3 +145,19 @@ The systematic offset is now 0.17 mV.
 The schematic took 3 fF of wiring on each sense node; the first drawn latch put 20 fF there, and the
 ECO energy at tt rose from 0.467 pJ to 0.535 pJ on the extracted core. The couplings that cost most
 were cut (SAE to SAEB, SN to NQ, SN to SNB), which brought SN to 16.6 fF and the energy to 0.524 pJ.
+
+## Sense nodes not cleared in a 2 ns CLK low
+
+At ss_hot in ECO the first read after a 2 ns CLK low gave the wrong value (extracted core). SNB, left at
+VDD by the previous read, was still at 171 mV when CLK rose, because RST rose 475 ps after SAE fell and
+the 0.5 um reset devices cleared about 60 fF (Cs, latch and wiring) with a 0.4 ns time constant. The 40 mV
+left between SN and SNB outweighed ECO's signal. The reset devices became 1 um and the RST pull-up
+0.5 um; RST now rises 277 ps after SAE at ss_hot and the read is right.
+
+## Read window too short at ss_cold
+
+In the 40-sample mismatch read at ss_cold one sample misread in FAST (extracted core). The read window
+was so short that the wordline peaked at 0.91 V as a triangle, and the sense nodes split by only 23 mV
+against a mismatch spread of about 10 mV between samples. The window stage's pull-down went from
+L 0.2 um to 0.8 um. The wordline now reaches VDD, the split at ss_cold is about 47 mV and all 40 samples
+read right. The window costs about 25 fJ a read on the bitlines at tt, so ECO now spends as much as FAST.
