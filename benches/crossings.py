@@ -31,7 +31,8 @@ def rows(paths):
 
 
 def values(path):
-    """[(row, corner, value, unit, netlist)] from a values.csv that the sign-off command leaves."""
+    """[(row, corner, value, unit, netlist, conditions)] from a values.csv that the sign-off command leaves; the
+    conditions are what a row's own temperature or supply adds to the corner's name ("vdd=1.08"), or ""."""
     try:
         with open(path, newline="") as stream:
             table = list(csv.DictReader(stream))
@@ -40,8 +41,8 @@ def values(path):
     out = []
     for line in table:
         try:
-            corner = line["where"].split()[0]
-            out.append((line["row"], corner, float(line["value"]), line["unit"], line["netlist"]))
+            corner, *conditions = line["where"].split()
+            out.append((line["row"], corner, float(line["value"]), line["unit"], line["netlist"], " ".join(conditions)))
         except (KeyError, IndexError, TypeError, ValueError):
             raise CrossingError(f"{path}: a line that is not row, where, value, unit, netlist: {line}") from None
     return out
@@ -55,7 +56,7 @@ def table(limits, found, corners):
     """Markdown lines, one per row and corner, and the (row, corner) pairs that gave no value."""
     lines = ["| corner | row | bench | value | limit | netlist | status |", "|---|---|---|---|---|---|---|"]
     missing = []
-    got = {(row, corner): (value, unit, netlist) for row, corner, value, unit, netlist in found}
+    got = {(row, corner): (value, unit, netlist, conditions) for row, corner, value, unit, netlist, conditions in found}
     for corner in corners:
         for name, (bench, bound, low, high, stretch, named) in limits.items():
             if bench not in BENCHES:
@@ -64,9 +65,10 @@ def table(limits, found, corners):
                 missing.append((name, corner))
                 lines.append(f"| {corner} | {name} | {bench} | no value | {bound} | | failed to run |")
                 continue
-            value, unit, netlist = got[name, corner]
+            value, unit, netlist, conditions = got[name, corner]
             status = "within" if judge(value, low, high) else "outside"
-            notes = (["stretch"] if stretch else []) + ([f"row at {', '.join(named)} only"] if named else [])
+            notes = (["stretch"] if stretch else []) + ([f"row at {', '.join(named)} only"] if named else []) \
+                + ([f"run at {conditions}"] if conditions else [])
             status += f" ({'; '.join(notes)})" if notes else ""
             lines.append(f"| {corner} | {name} | {bench} | {value:.4g} {unit} | {bound} | {netlist} | {status} |")
     return lines, missing

@@ -18,7 +18,7 @@ import measure
 RANGE = 6e-15        # coulombs each way: about 63 mV on a 95 fF line, over ten sigma
 STEPS = 9            # halvings after the two ends: under 0.3 mV of resolution
 PULSE = (0.15e-9, 0.2e-9)   # start after CLK rises, and width, of the charge taken: over before XFER rises
-HIGH = 3e-9          # clock high: FAST access at tt with a margin
+HIGH = 5e-9          # clock high: time for a latch started a fraction of a millivolt off its flip point
 
 DECK = """* offset of the sense path
 .include "{header}"

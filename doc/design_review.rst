@@ -1,20 +1,31 @@
 Design review
 =============
 
-The plan of the MIMSA slice was reviewed twice before and during the first circuit, by reading the
-specification and the plan and working failing cases by hand. Each case below held for the plan as it
-then stood. The fix went into the plan or the circuit, and the last column names the bench, test or run
-that covers it. The figures for each case are in docs/review.md.
+The plan of the MIMSA slice was reviewed three times: twice before and during the first circuit, by
+working failing cases by hand from the specification and the plan, and once on the whole slice at five
+corners on the schematic, before the core was drawn. Each case below held for the design as it then
+stood. The fix went into the plan or the circuit, and the last column names the bench, row or run that
+covers it, with its figure.
 
 Severity is *fatal* where the slice misreads or a limit of the specification is missed, *major* where a
 budget is missed with margin left, and *minor* where only a bench or a figure would mislead.
+
+Unless a row says otherwise, figures are from the extracted core (colmux, preamp, latch and Vb
+generator drawn, capacitance extracted; the columns, write driver and sense-enable chain from their
+schematics with estimated wire loads), made by ``signoff run signoff/mimsa.toml`` over tt, ss_cold,
+ss_hot, ff_hot and sf_cold ("all five corners"). "tt" figures come from the same run.
+
+The read bench gives a mode's figures only when every read is right and in time on both outputs and the
+sequence holds: XFER rises after the wordline reaches 50 %, SAE rises after XFER falls, RST rises after
+SAE falls, and neither output reaches VDD/4 before SAE. A met access row at a corner therefore also
+shows the sequence at that corner.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 30 22
+   :widths: 5 30 8 25 32
 
    * - id
      - failing case
@@ -28,37 +39,44 @@ First review
      - fatal
      - The write driver takes WEN, a window from the sense-enable chain inside the write wordline
        window, released before PCHB falls.
-     - rw: every write is followed at once by a read of the adjacent row in the same column.
+     - rw: every write is followed at once by a read of the adjacent row in the same column
+       (tests/test_rw_pattern.py checks the stimulus). reads_ok 32 of 32 at all five corners.
    * - D2
      - The transfer pair conducted from RDL at VDD into the reset sense nodes all through precharge, and
        the reference line gave charge before the cell acted.
      - major
      - The path from RDL to SN is closed only while XFER is high. XFER rises after the wordline passes
-       50 % and falls one stage before SAE.
-     - read: RSELB low through precharge, idle current in CLK low and XFER after the wordline printed
-       for every read. Signal at sf in the crossing runs (not run yet).
+       50 % and falls before SAE.
+     - read: RSELB of the read column held low through precharge. XFER rises 209 ps (ff_hot) to 400 ps
+       (ss_hot) after the wordline's 50 % point. The supply current after 1 us of CLK low is leakage
+       (under 1 nA at ss_cold). At the end of a 3 ns CLK low it is 0.11 uA FAST and 0.50 uA ECO at tt,
+       and at most 2.97 uA (ss_hot ECO), while the transfer pair still tops up its drain nodes.
    * - D3
      - The wordline window, not VB, set the ECO swing, which could exceed 300 mV at ff_hot.
      - fatal
      - A short read wordline window from its own early tap, sized for the fast and the slow corner.
        Writes get a longer window.
-     - read: swing_eco_mv at every corner. Crossings at fs 105 C 1.08 V and ff -40 C 1.32 V (not run
-       yet).
+     - read: swing_eco 157 mV at tt, worst 258 mV at ff_hot with 50 ns of CLK high (limit 300 mV).
+       Crossings (doc/crossings.md): 176 mV at fs 105 C 1.08 V, 165 mV at ff -40 C 1.32 V and 225 mV at
+       ff 105 C with slow passives.
    * - D4
      - With only parasitic sense capacitance the sense node meets RDL before cut-off, and ungated
        outputs fire before SAE. A common-mode sink acting during transfer adds offset that the gain
        does not divide.
      - fatal
      - Matched 30 fF Cs a side keeps SN under 0.45 V. The latch and its output stage are off until SAE.
-       The common-mode pair conducts only with SAE.
-     - read: no output edge before SAE and SN common mode at SAE, at every corner. offset: sigma at tt.
+       No common-mode sink acts before SAE.
+     - read: outputs at most 0.83 mV before SAE (ff_hot FAST). SN common mode at SAE 279 mV FAST and
+       221 mV ECO at tt, largest 316 mV at ff_hot FAST against the 450 mV target. offset: sigma
+       5.44 mV over 40 samples at tt.
    * - D5
      - Isolation and latch enable on one edge let the rising SN back-drive the bitline. SAE falling
        after the chain while RST rises at once makes RST fight the latch.
      - major
-     - XFER falls one stage before SAE rises. SAE falls with CLK, and RST rises only after SAE is low.
-     - read: RDL and RDLB do not rise after SAE, RST rises after SAE falls, and the supply current in
-       CLK low is leakage only.
+     - XFER falls before SAE rises. SAE falls with CLK, and RST rises only after SAE is low.
+     - read: RDL and RDLB rise by at most 0.17 mV in the 2 ns after SAE (ff_hot ECO). SAE at least
+       89 ps after XFER falls (ff_hot, own rows sae_gap_fast and sae_gap_eco). RST at least 146 ps
+       after SAE falls (ff_hot).
    * - D6
      - Benches could pass a broken circuit: a start-up that never turns off still gives a time, an
        offset search that never flips returns the range end, and a latch that never resolves reads 0.
@@ -66,16 +84,17 @@ First review
      - vbstart prints a start-up time only with VB in range and the start-up node off. The offset
        search fails unless the range's ends decide opposite ways. Every read is judged on both
        outputs by the end of CLK high. A planted fault removes the start-up.
-     - vbstart, offset, rw, read and mcread as they stand. The fault is not built yet, and the
-       100 us ramp alone starts the core without its start-up, so vbstart would not catch it as it
-       stands (listed in signoff/pending).
+     - tests/test_vbstart.py, tests/test_benches.py (offset range) and
+       tests/test_measure.py (both outputs by CLK fall). The fault startup_removed fails vb_startup
+       (faults check of the same run, 1 of 1 passed).
    * - D7
      - The chain and PCHB cost more than budgeted, and a bench wordline driver on VDD would add to the
        energy figure.
      - major
-     - The chain is budgeted at about 0.15 pJ with minimum stages. The bench's wordline driver,
-       decoder and loads have their own supplies, so VDD feeds the slice alone.
-     - read: e_fast_pj and e_eco_pj. The per-block split is not printed yet (listed).
+     - The bench's wordline driver, decoder and loads have their own supplies, so VDD feeds the slice
+       alone, and the read bench splits VDD by block.
+     - read: 0.483 pJ FAST and 0.484 pJ ECO at tt (limits 0.8 and 0.5 pJ). The chain takes 241 fJ of
+       it, over the 0.15 pJ budget; see V3.
    * - D8
      - Separate off pass gates and the number of slice cycles over the benches would not fit CI.
      - major
@@ -86,14 +105,15 @@ First review
      - minor
      - The replica runs at the transfer pair's cut-off density (under 0.2 uA), and its drop is counted
        in the divider ratio.
-     - vbstart: vtap_v, tap_fast_mv and tap_eco_mv at every corner. read: swing of both lines.
+     - vbstart: VDD - VTAP 195.0 to 244.1 mV FAST and 97.2 to 122.4 mV ECO (all five corners). The
+       FAST tap at ff_hot is over the 0.20 to 0.24 V budget.
 
 Second review
 -------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 30 22
+   :widths: 5 30 8 25 32
 
    * - id
      - failing case
@@ -106,7 +126,8 @@ Second review
      - fatal
      - None needed. offset and mcread already drive the slice's own sense-enable chain with its loads
        and the bench's wordline driver.
-     - offset, mcread (ss_cold, 40 samples).
+     - mcread: 4 of 4 reads in all 40 samples at ss_cold, smallest sense-node split 16.7 mV. This case
+       did occur (see V7).
    * - R2
      - VB settling was exercised only from FAST to ECO. The return to FAST is slower because only the
        replica's sink pulls VB down, so a read after the datasheet's wait could see VB near its ECO
@@ -115,11 +136,101 @@ Second review
      - rw runs ECO first and then FAST. vbstart measures settling in both directions at every corner,
        and two rows of the project's configuration hold both under the 1 us wait that the datasheet
        states.
-     - rw, vbstart (t_toeco_ns, t_tofast_ns; rows eco_settle_to_eco and eco_settle_to_fast).
+     - vbstart: to ECO 222 to 683 ns, to FAST 280 to 916 ns, worst ss_cold (rows eco_settle_to_eco and
+       eco_settle_to_fast, all five corners).
    * - R3
      - A short CLK low could leave the old edge in the delay chain, so SAE would fire at once on the
        next CLK rise with no signal on the sense nodes.
      - fatal
      - The chain's stages are reset in parallel by CLK low rather than rippling the falling edge
        through, and the datasheet states a minimum CLK low of 2 ns.
-     - rw with 2 ns CLK low in both modes at every corner (function row).
+     - rw with 2 ns CLK low in both modes (reads_ok 32 of 32 at all five corners), and read with two
+       reads after 2 ns of CLK low in each mode.
+
+Third review
+------------
+
+This review ran the whole slice on the schematic at the five corners, and found the cases below in
+its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Start-up was neither shown nor fast. t_start_us measured the last 5 % of the 100 us supply ramp.
+       From a 10 ns ramp at ss_cold VB settled 15.4 us after the ramp, the core held in a low-current
+       state, and with the injector deleted only a zero-current start missed it.
+     - fatal
+     - The start-up injector is released by a comparator only once the core is near its working
+       current, and a VB pull-down brings VB to its level quickly. vbstart starts the generator from
+       the 100 us ramp, a 10 ns ramp and a zero-current state, and t_start_us is the latest of the
+       three from the supply at 95 %.
+     - vbstart: t_start_us 4.80 to 4.83 us (the slow ramp), 10 ns ramp 0.47 to 1.89 us, zero-current
+       state 0.56 to 2.27 us, worst ss_cold (all five corners, row vb_startup). The fault
+       startup_removed (tests/faults/startup_removed.patch) fails vb_startup. Row core_startup of
+       ``signoff run signoff/sense_core.toml``.
+   * - V2
+     - SAE rose only 8.9 ps after XFER fell at ff_hot in ECO, and the gap shrank after a long CLK low.
+     - fatal
+     - SAE is taken from the tap through one inverter and the nor, in parallel with XFER's fall, with
+       a gap of at least 25 ps at every corner after any CLK low from 2 ns to 1 us.
+     - read: rows sae_gap_fast and sae_gap_eco (at least 25 ps): 89.7 ps FAST and 89.3 ps ECO at
+       ff_hot, the smallest of all five corners; 130 and 128 ps at tt.
+   * - V3
+     - ECO saved no energy: 0.467 pJ against FAST's 0.464 pJ at tt, and the chain spent 290 fJ.
+     - major
+     - The read bench prints the energy by block (columns, core, chain, write driver) without changing
+       the slice's pins. The chain was cut to fewer, longer stages. ECO met 0.391 pJ on the schematic,
+       then V7 lengthened the read window, which costs about 25 fJ a read on the bitlines.
+     - Open. At tt on the schematic (``signoff sim signoff/mimsa.toml read --corner tt --schematic -D
+       core=build/spice``) ECO takes 0.425 pJ, 1.5 fJ below FAST, over the 0.40 pJ target. On the
+       extracted core ECO takes 0.484 pJ (limit 0.5 pJ), 1.0 fJ above FAST: columns 90 fJ, core
+       153 fJ and chain 241 fJ, against 97, 145 and 241 fJ in FAST.
+   * - V4
+     - The ECO swing depended on how long CLK stayed high: the transfer device kept charging its drain
+       node from the line after XFER fell.
+     - major
+     - The datasheet gives 50 ns as the longest CLK high, and the read bench makes two reads with
+       50 ns of CLK high in each mode. The drift is not stopped at its cause.
+     - read: swing_eco_high_mv 258 mV at ff_hot (limit 300 mV), equal to swing_eco at every corner, so
+       the long reads set the row.
+   * - V5
+     - The chain's state after CLK low depended on how long CLK was low.
+     - major
+     - The read bench makes two reads after 2 ns and two after 1 us of CLK low in each mode and prints
+       access and gap for each group.
+     - read at ff_hot: access after 2 ns / 1 us of CLK low 1.375 / 1.377 ns FAST and 2.074 /
+       2.079 ns ECO, gap 89.8 / 89.8 ps FAST and 89.4 / 89.4 ps ECO. At ss_cold: 2.898 / 2.916 ns
+       FAST, 3.727 / 3.673 ns ECO, gap 211.4 / 211.7 ps FAST and 203.9 / 204.0 ps ECO.
+   * - V6
+     - The documents were split between two folders.
+     - minor
+     - Every document is in doc/ (datasheet, failures, design review), and the evidence of each finding
+       stands in this table.
+     - This file.
+   * - V7
+     - Found while the core was drawn. At ss_cold one of 40 mismatch samples misread in FAST: the read
+       window was so short that the wordline peaked at 0.91 V, and the sense nodes split by only 23 mV.
+       At ss_hot the first ECO read after a 2 ns CLK low misread, because the sense nodes were not
+       cleared in time.
+     - fatal
+     - The window stage's pull-down went from L 0.2 to 0.8 um, so the wordline reaches VDD, and the
+       reset devices went from 0.5 to 1 um with a stronger RST pull-up.
+     - mcread at ss_cold (row mc_read) and read at ss_hot (rows access_eco, swing_eco, sae_gap_eco),
+       as in R1 and V5. doc/failures.md records both.
+   * - V8
+     - Found at the crossings (doc/crossings.md). With fast devices at -40 C and 1.32 V the start-up
+       node stayed at 0.52 V in every start, so the injector never switched off and vbstart gave no
+       start-up time.
+     - major
+     - M7, the start-up's pull-down on SUB, went from a sixth to half of M1, so it outruns the weak
+       pull-up M6, whose current grows with the supply.
+     - Own row vb_startup_ff_cold (ff_hot's devices, supply and passives at -40 C): 4.84 us. Crossings:
+       start-up 4.79 to 4.85 us at all four, and 4.79 to 4.87 us with each at -40 C.
+       doc/failures.md records it.

@@ -502,16 +502,16 @@ gate m13 -1 24.45 $at(d_a)
 gate m3 -1 26.25 $at(d_b)
 gate m4 -1 29.85 $at(d_b)
 
-# start-up: M5 injects from PB into NB while SUB is high; M7, a sixth of M1, outruns the weak M6
+# start-up: M5 injects from PB into NB while SUB is high; M7, half of M1, outruns the weak M6
 # and pulls SUB down once the core carries current
 mos m5 n 27.0 $row(d_n) 0.3 0.5 1
-mos m7 n 32.0 $row(d_n) 0.5 2 2
+mos m7 n 36.5 $row(d_n) 0.5 2 6
 # narrow long gates: their contacts are shortened to keep clear of the diffusion contacts
 mos m6 p 42.0 $row(d_p) 0.15 20 1 {polycov 50}
 source_drain m5 0 $at(d_q)
 source_drain m5 1 $at(d_r)
-foreach c {0 2} { source_drain m7 $c $at(d_vss) }
-source_drain m7 1 $at(d_a)
+foreach c {0 2 4 6} { source_drain m7 $c $at(d_vss) }
+foreach c {1 3 5} { source_drain m7 $c $at(d_a) }
 source_drain m6 0 $at(t_vddb)
 source_drain m6 1 $at(d_a)
 gate m5 1 27.0 $at(d_a)

@@ -22,7 +22,8 @@ def test_judge_both_bounds():
 def test_table_marks_outside_and_missing():
     limits = crossings.rows([CASES / "crossing_rows.toml"])
     found = crossings.values(CASES / "crossing_values.csv")
-    assert ("read_snm", "fs_hot_low", 150.2, "mV", "schematic") in found
+    assert ("read_snm", "fs_hot_low", 150.2, "mV", "schematic", "vdd=1.08") in found
+    assert ("swing_eco", "fs_hot_low", 180.5, "mV", "schematic", "") in found
     lines, missing = crossings.table(limits, found, ["fs_hot_low", "ff_cold_high"])
     text = "\n".join(lines)
     assert "| fs_hot_low | swing_eco | read | 180.5 mV | at most 300 | schematic | within |" in text
@@ -42,4 +43,4 @@ def test_garbled_or_absent_values_fail(tmp_path):
 def test_rows_of_fewer_corners_say_so():
     limits = crossings.rows([CASES / "crossing_rows.toml"])
     lines, _ = crossings.table(limits, crossings.values(CASES / "crossing_values.csv"), ["fs_hot_low"])
-    assert "| fs_hot_low | read_snm | snm | 150.2 mV | at least 130 | schematic | within (row at ff_hot only) |" in lines
+    assert "| fs_hot_low | read_snm | snm | 150.2 mV | at least 130 | schematic | within (row at ff_hot only; run at vdd=1.08) |" in lines

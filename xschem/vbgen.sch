@@ -48,15 +48,15 @@ C {lab_pin.sym} 620 -130 0 0 {name=l23 lab=VDDB}
 C {lab_pin.sym} 580 -100 0 0 {name=l24 lab=NB}
 C {lab_pin.sym} 620 -100 0 0 {name=l25 lab=VDDB}
 C {lab_pin.sym} 620 -70 0 0 {name=l26 lab=SUB}
-T {weak pull-up, 55-225 nA} 640 -120 0 0 0.2 0.2 {}
+T {weak pull-up, 55-340 nA, most at fast, cold and high supply} 640 -120 0 0 0.2 0.2 {}
 T {gate at NB: weaker as the core comes up} 640 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=2u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=2u w=3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l27 lab=SUB}
 C {lab_pin.sym} 580 100 0 0 {name=l28 lab=NB}
 C {lab_pin.sym} 620 100 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 620 130 0 0 {name=l30 lab=VSS}
-T {1/6 of M1, two fingers} 640 110 0 0 0.2 0.2 {}
-T {M7 outruns M6 once the core carries 18-52 % of its working current, so SUB falls and M5 stops there. In the working state SUB sits under 30 mV, below NB.} 400 180 0 0 0.2 0.2 {}
+T {1/2 of M1, six fingers: at ff, -40 C and 1.32 V a sixth could not outrun M6} 640 110 0 0 0.2 0.2 {}
+T {M7 outruns M6 once the core carries 10-65 % of its working current, so SUB falls and M5 stops there. In the working state SUB sits under 35 mV, below NB.} 400 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l31 lab=VTAP}
 C {lab_pin.sym} 780 -100 0 0 {name=l32 lab=VB}

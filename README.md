@@ -26,58 +26,87 @@ swing, and selects a later sense-enable tap. FAST gives the shortest access.
    +---+--------------+----+                             |
        | SN           | SNB           RST XFER SAE       |
    +---+--------------+----+   <------------------+      |
-   | latch, CM pair,       |                      |      |
+   | latch and its gated   |                      |      |
    | output inverters      |                +-----+------+-+
    +---+--------------+----+                | sechain: taps |<- CLK, ECO, WE
        Q              QB                    +---------------+-> WLEN
 ```
 
-The mux, preamp, latch and Vb generator form the sense core (spice/sense_core.spice). The leaves are
-xschem schematics in xschem/, and spice/slice.spice connects them.
+The mux, preamp, latch and Vb generator form the sense core (spice/sense_core.spice), which is drawn in
+layout/sense_core.tcl. The leaves are xschem schematics in xschem/, and spice/slice.spice connects them.
 
 ## Results
 
-Every figure is from the schematic, with junction areas and estimated wire loads. The core is not drawn
-yet, so there is no extracted figure. tt figures are from `signoff sim signoff/mimsa.toml BENCH --corner
-tt`; the worst corner is from `signoff run signoff/mimsa.toml` over tt, ss_cold, ss_hot, ff_hot and
-sf_cold.
+*Extracted* figures are from `signoff run signoff/mimsa.toml`, which CI runs: the sense core drawn and
+its capacitance extracted, the columns, write driver and sense-enable chain from their schematics with
+junction areas and estimated wire loads, over tt, ss_cold, ss_hot, ff_hot and sf_cold. *Schematic*
+figures are from `signoff sim signoff/mimsa.toml BENCH --corner tt --schematic -D core=build/spice`, which
+replaces the core's layout by its schematic with estimated wire loads.
 
-| row | limit | tt | corners run, worst | bench |
-|---|---|---|---|---|
-| function_tt | 32 reads right | 32 | tt | rw |
-| function | 32 reads right | 32 | all five, 32 at each | rw |
-| access_fast | at most 4.0 ns | 1.49 ns | all five, 2.53 ns at ss_cold | read |
-| access_eco | at most 8.0 ns | 2.44 ns | all five, 4.04 ns at ss_hot | read |
-| swing_eco | at most 300 mV | 95.7 mV | all five, 137 mV at ff_hot | read |
-| energy_fast | at most 0.8 pJ | 0.464 pJ | tt | read |
-| energy_eco | at most 0.5 pJ | 0.467 pJ | tt | read |
-| offset_sigma | at most 10 mV | 5.19 mV (40 samples) | tt | offset |
-| read_snm | at least 130 mV | | ff_hot at 1.08 V, 180.9 mV | snm |
-| vbgen_current | at most 15 uA | 9.29 uA | tt | vbstart |
-| vb_startup | at most 10 us | 4.81 us | all five, 4.82 us at ff_hot | vbstart |
-| mc_read | 4 reads right in all 40 samples | | ss_cold, 4 in all 40 | mcread |
-| eco_settle_to_eco | at most 1000 ns (own row) | 373 ns | all five, 625 ns at ss_cold | vbstart |
-| eco_settle_to_fast | at most 1000 ns (own row) | 473 ns | all five, 823 ns at ss_cold | vbstart |
-| model_fast | at most 10 % | | not built | model |
-| hold_leak (stretch) | at most 850 pA a bit | | ff_hot, 4193 pA, unmet | leak |
-| pfail_fast (stretch) | at most 1e-6 | | not built | model |
+| row | limit | schematic, tt | extracted, tt | extracted, worst of the corners run | bench |
+|---|---|---|---|---|---|
+| function_tt | 32 reads right | 32 | 32 | tt | rw |
+| function | 32 reads right | | 32 | 32 at all five | rw |
+| access_fast | at most 4.0 ns | 1.62 ns | 1.82 ns | 3.07 ns at ss_hot | read |
+| access_eco | at most 8.0 ns | 2.31 ns | 2.51 ns | 4.29 ns at ss_hot | read |
+| swing_eco | at most 300 mV | 150.5 mV | 157.0 mV | 258.3 mV at ff_hot | read |
+| energy_fast | at most 0.8 pJ | 0.427 pJ | 0.483 pJ | tt only | read |
+| energy_eco | at most 0.5 pJ | 0.425 pJ | 0.484 pJ | tt only | read |
+| offset_sigma | at most 10 mV | | 5.44 mV (40 samples) | tt only | offset |
+| read_snm | at least 130 mV | | | 180.9 mV, ff_hot at 1.08 V (bitcell schematic) | snm |
+| vbgen_current | at most 15 uA | 9.45 uA | 9.41 uA | tt only | vbstart |
+| vb_startup | at most 10 us | 4.81 us | 4.82 us | 4.83 us at ff_hot | vbstart |
+| mc_read | 4 reads right in all 40 samples | | | 4 in all 40, ss_cold | mcread |
+| eco_settle_to_eco | at most 1000 ns (own row) | 376 ns | 404 ns | 683 ns at ss_cold | vbstart |
+| eco_settle_to_fast | at most 1000 ns (own row) | 477 ns | 519 ns | 916 ns at ss_cold | vbstart |
+| vb_startup_ff_cold | at most 10 us (own row) | | | 4.84 us, ff_hot at -40 C | vbstart |
+| sae_gap_fast | at least 25 ps (own row) | 89.5 ps | 130.0 ps | 89.7 ps at ff_hot | read |
+| sae_gap_eco | at least 25 ps (own row) | 88.8 ps | 128.5 ps | 89.3 ps at ff_hot | read |
+| model_fast | at most 10 % | | | not built | model |
+| hold_leak (stretch) | at most 850 pA a bit | | | 4193 pA at ff_hot, unmet (bitcell schematic) | leak |
+| pfail_fast (stretch) | at most 1e-6 | | | not built | model |
 
-The datasheet is docs/datasheet.md. Open rows and parts not built yet are listed in signoff/pending.
-docs/review.md shows where each design-review finding is closed, and docs/failures.md records the design
-failures met so far.
+`signoff run signoff/sense_core.toml` judges the drawn core alone: the kit's DRC deck with no error, an
+LVS match against the core's schematic without its wire estimates, and the row core_startup (vbstart on
+the extracted core, at most 10 us) at every corner. The kit's DRC deck holds the rules LU.b (distance to
+the nearest substrate or well tie) and the wide-metal spacing rules, so the project has no script of
+its own for them.
+
+Each bench's shortest run at the crossings of the specification's ranges (fs at 105 C and 1.08 V, ff at
+-40 C and 1.32 V, ss with fast passives, ff with slow passives) is made by `make crossings`, outside CI,
+and recorded in doc/crossings.md, misses included.
+
+The datasheet is doc/datasheet.md. doc/design_review.rst lists the design-review findings and what
+covers each, and doc/failures.md records the design failures met so far. Open rows and parts not built
+yet are listed in signoff/pending.
+
+## Layout
+
+The core is drawn by one Magic script, layout/sense_core.tcl, from the kit's device generators with its
+own placement and wiring. The mux, preamp and latch form one tall cell as wide as four columns. The
+column pitch is taken as 3.2 um, the width of a thin 6T cell of the slice's device sizes under logic
+rules (the script gives the sum), because the bitcell itself is not drawn. The Vb generator, one per
+bank, sits beside it. The latch's cross-coupled pairs are mirrored and common-centroid, the transfer
+pair and the two sense capacitors are mirrored pairs with the same surroundings, and the beta
+multiplier's 1:4 pair is interdigitated. doc/plots/layout.png is made from the GDS by
+doc/plots/layout.py (`make plots`).
 
 ## Use
 
-The tools needed are ngspice 45, xschem, GNU make, Python 3 with the packages of requirements.txt, the
-IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), and the sign-off command `signoff`. `signoff` judges
-every figure against the specification. The last line it prints is the verdict, and only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything failing is on the pending list.
+The tools needed are ngspice 45, xschem, Magic, Netgen, KLayout, GNU make, Python 3 with the packages of
+requirements.txt, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), and the sign-off command
+`signoff`. `signoff` judges every figure against the specification. The last line it prints is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the
+pending list.
 
 ```
-make read     # FAST and ECO access and energy at tt
-make test     # pytest, then signoff run signoff/mimsa.toml
+make            # netlists into build/spice, LVS netlists into build/lvs, the core's GDS into build/layout
+make read       # FAST and ECO access and energy at tt
+make test       # pytest, then signoff run on signoff/mimsa.toml and signoff/sense_core.toml
+make crossings  # the crossing runs, into doc/crossings.md
+make plots      # the layout picture
 ```
 
-`make` alone netlists the schematics into build/spice. `.ci/run` builds everything from a clean tree,
-runs `make test` and prints signoff/pending. On a fresh clone it took 384 s on 8 cores, and it ends
-SIGNOFF OPEN because the model row is not built yet.
+`.ci/run` builds everything from a clean tree, runs `make test` and prints signoff/pending. On a fresh
+clone it took CI_TIME on 8 cores. It ends SIGNOFF OPEN for signoff/mimsa.toml because the model row is
+not built yet, and SIGNOFF PASS for signoff/sense_core.toml.

@@ -161,3 +161,13 @@ was so short that the wordline peaked at 0.91 V as a triangle, and the sense nod
 against a mismatch spread of about 10 mV between samples. The window stage's pull-down went from
 L 0.2 um to 0.8 um. The wordline now reaches VDD, the split at ss_cold is about 47 mV and all 40 samples
 read right. The window costs about 25 fJ a read on the bitlines at tt, so ECO now spends as much as FAST.
+
+## Start-up left on with fast devices, cold, at the highest supply
+
+At ff, -40 C and 1.32 V (a crossing, extracted core) the start-up node stayed at 0.52 V in every start,
+and vbstart gave no start-up time. On the schematic's operating point there the injector kept 98 nA
+flowing into NB, and the weak pull-up M6, its gate at NB, carried 323 nA against 55 nA at ss_cold, because its source-gate voltage grows with
+the supply, and M7 at a sixth of M1 could sink no more than about 280 nA. A third of M1 still left
+0.18 V on the node with slow passives at that crossing. M7 became half of M1 (six fingers), and the
+start-up node sits under 35 mV at each of the 13 corners and crossings whose operating point was run
+(schematic). The case is kept as the row vb_startup_ff_cold.
