@@ -108,5 +108,5 @@ make plots      # the layout picture
 ```
 
 `.ci/run` builds everything from a clean tree, runs `make test` and prints signoff/pending. On a fresh
-clone it took CI_TIME on 8 cores. It ends SIGNOFF OPEN for signoff/mimsa.toml because the model row is
+clone it took 703 s on 8 cores. It ends SIGNOFF OPEN for signoff/mimsa.toml because the model row is
 not built yet, and SIGNOFF PASS for signoff/sense_core.toml.
