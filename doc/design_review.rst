@@ -220,7 +220,7 @@ its runs.
        At ss_hot the first ECO read after a 2 ns CLK low misread, because the sense nodes were not
        cleared in time.
      - fatal
-     - The window stage's pull-down went from L 0.2 to 0.8 um, so the wordline reaches VDD, and the
+     - The window stage's pull-down went from L 0.2 to 0.8 um, so the wordline peaks at 1.01 V, and the
        reset devices went from 0.5 to 1 um with a stronger RST pull-up.
      - mcread at ss_cold (row mc_read) and read at ss_hot (rows access_eco, swing_eco, sae_gap_eco),
        as in R1 and V5. doc/failures.md records both.

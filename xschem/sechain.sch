@@ -130,7 +130,7 @@ C {lab_pin.sym} -320 -140 0 0 {name=l85 lab=S2}
 C {lab_pin.sym} -280 -170 2 0 {name=l86 lab=S3B}
 C {lab_pin.sym} -280 -140 2 0 {name=l87 lab=VSS}
 C {lab_pin.sym} -280 -110 2 0 {name=l88 lab=N3M}
-T {S3: end of the read window; L 0.8 um lets the wordline reach VDD at ss_cold, so the cell moves about 2x the charge of a triangular pulse} -260 -100 0 0 0.2 0.2 {}
+T {S3: end of the read window; L 0.8 um lets the wordline peak at 1.01 V at ss_cold instead of 0.91 V, about twice the cell's signal} -260 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -140 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 -140 0 0 {name=l89 lab=CK}
 C {lab_pin.sym} -80 -170 2 0 {name=l90 lab=N3M}

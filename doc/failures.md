@@ -159,7 +159,7 @@ left between SN and SNB outweighed ECO's signal. The reset devices became 1 um a
 In the 40-sample mismatch read at ss_cold one sample misread in FAST (extracted core). The read window
 was so short that the wordline peaked at 0.91 V as a triangle, and the sense nodes split by only 23 mV
 against a mismatch spread of about 10 mV between samples. The window stage's pull-down went from
-L 0.2 um to 0.8 um. The wordline now reaches VDD, the split at ss_cold is about 47 mV and all 40 samples
+L 0.2 um to 0.8 um. The wordline now peaks at 1.01 V, the split at ss_cold is about 47 mV and all 40 samples
 read right. The window costs about 25 fJ a read on the bitlines at tt, so ECO now spends as much as FAST.
 
 ## Start-up left on with fast devices, cold, at the highest supply
