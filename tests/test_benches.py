@@ -12,35 +12,22 @@ VDD = 1.2
 PERIOD, HIGH = 9e-9, 6e-9
 
 
-def slice_wave(values, access, answers=None, current=None, swing=(0.1, 0.05), extra=(), xfer_at=0.5e-9):
-    """Clock cycles from 2 ns on; each reads values[k] and answers answers[k] after access[k].
-
-    In each cycle the wordline is up from 0.3 to 0.6 ns, XFER from xfer_at to 0.9 ns, SAE from 1.0 ns to
-    CLK fall, and RST is low from 0.05 ns to 0.15 ns after CLK fall."""
+def slice_wave(values, access, answers=None, extra=()):
+    """Clock cycles for the rw and mcread benches, from 2 ns on; each reads values[k] and answers answers[k]
+    after access[k]. SAE is up from 1.0 ns to CLK fall, and SN and SNB sit 60 mV apart."""
     answers = values if answers is None else answers
     time = np.arange(0, 2e-9 + len(values) * PERIOD, 10e-12)
-    clock, q, qb, expq, wl, xfer, sae = (np.zeros_like(time) for _ in range(7))
-    rst = np.full_like(time, VDD)
-    bl, blb = np.full_like(time, VDD), np.full_like(time, VDD)
+    clock, q, qb, expq, sae = (np.zeros_like(time) for _ in range(5))
     for index, (value, answer, delay) in enumerate(zip(values, answers, access)):
         rise = 2e-9 + index * PERIOD
         clock += waves.pulse(time, rise - 25e-12, rise + HIGH - 25e-12, 0, VDD)
-        wl += waves.pulse(time, rise + 0.3e-9, rise + 0.6e-9, 0, VDD)
-        xfer += waves.pulse(time, rise + xfer_at, rise + 0.9e-9, 0, VDD)
         sae += waves.pulse(time, rise + 1.0e-9, rise + HIGH, 0, VDD)
-        rst -= waves.pulse(time, rise + 0.05e-9, rise + HIGH + 0.15e-9, 0, VDD)
         expq += waves.pulse(time, rise - 1e-9, rise + PERIOD - 1e-9, 0, VDD * value)
         if answer is not None:
             out = q if answer else qb
             out += waves.pulse(time, rise + delay - 25e-12, rise + HIGH, 0, VDD)
-        cell, other = (blb, bl) if value else (bl, blb)
-        cell -= waves.pulse(time, rise + 0.5e-9, rise + HIGH + 0.3e-9, 0, swing[0], edge=1e-9)
-        other -= waves.pulse(time, rise + 0.5e-9, rise + HIGH + 0.3e-9, 0, swing[1], edge=1e-9)
-    columns = {"time": time, "v(clk)": clock, "v(q)": q, "v(qb)": qb, "v(xs.bl0)": bl, "v(xs.blb0)": blb,
-               "v(expq)": expq, "i(vdd)": np.zeros_like(time) if current is None else current(time),
-               "v(xs.xfer)": xfer, "v(xs.sae)": sae, "v(xs.rst)": rst, "v(wl0)": wl, "v(wl1)": np.zeros_like(time),
-               "v(xs.xcore.sn)": np.full_like(time, 0.30), "v(xs.xcore.snb)": np.full_like(time, 0.36),
-               "v(xs.xcore.rdl)": np.full_like(time, 0.98), "v(xs.xcore.rdlb)": np.full_like(time, 1.05)}
+    columns = {"time": time, "v(clk)": clock, "v(q)": q, "v(qb)": qb, "v(expq)": expq, "v(xs.sae)": sae,
+               "v(xs.xcore.sn)": np.full_like(time, 0.30), "v(xs.xcore.snb)": np.full_like(time, 0.36)}
     columns.update({name: function(time) for name, function in extra})
     return columns
 
@@ -234,14 +221,10 @@ def test_rw_counts_the_checked_reads(tmp_path):
 
 
 def test_mcread_counts_and_splits(tmp_path):
-    sae = lambda time: sum(waves.pulse(time, 2e-9 + k * PERIOD + 1e-9, 2e-9 + k * PERIOD + HIGH, 0, VDD) for k in range(2))
-    sn = lambda time: np.full_like(time, 0.30)
-    snb = lambda time: np.full_like(time, 0.36)
-    extra = [("v(xs.sae)", sae), ("v(xs.xcore.sn)", sn), ("v(xs.xcore.snb)", snb)]
-    waves.write(tmp_path / "m.txt", slice_wave([0, 1], [1e-9] * 2, extra=extra))
+    waves.write(tmp_path / "m.txt", slice_wave([0, 1], [1e-9] * 2))
     good, split = mcread.mode(tmp_path / "m.txt", VDD)
     assert good == 2 and split == pytest.approx(0.06, abs=1e-6)
-    waves.write(tmp_path / "m.txt", slice_wave([0, 1], [1e-9] * 2, answers=[1, 1], extra=extra))
+    waves.write(tmp_path / "m.txt", slice_wave([0, 1], [1e-9] * 2, answers=[1, 1]))
     assert mcread.mode(tmp_path / "m.txt", VDD)[0] == 1
 
 
