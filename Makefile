@@ -9,8 +9,12 @@ PYTHON ?= python3
 LVS := build/lvs/colmux.spice build/lvs/preamp.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists lvs layout plots read crossings test clean
-all: netlists lvs layout
+.PHONY: all pins netlists lvs layout plots read crossings test clean
+all: pins netlists lvs layout
+
+# each leaf's symbol against its schematic: xschem takes the .subckt port order from the symbol
+pins:
+	$(PYTHON) xschem/pins.py $(LEAVES:%=xschem/%.sch)
 
 netlists: $(NETLISTS)
 
@@ -55,7 +59,7 @@ read: netlists lvs layout
 crossings: netlists lvs layout
 	$(PYTHON) benches/crossings.py
 
-test: netlists lvs layout
+test: pins netlists lvs layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/mimsa.toml
 	signoff run signoff/sense_core.toml

@@ -16,11 +16,11 @@ L 7 60 -40 80 -40 {}
 L 7 -80 0 -60 0 {}
 L 7 0 -80 0 -60 {}
 L 7 0 60 0 80 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=BL dir=inout}
-B 5 77.5 -42.5 82.5 -37.5 {name=BLB dir=inout}
-B 5 -82.5 -2.5 -77.5 2.5 {name=WL dir=in}
-B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
-B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=BL dir=inout pinnumber=1}
+B 5 77.5 -42.5 82.5 -37.5 {name=BLB dir=inout pinnumber=2}
+B 5 -82.5 -2.5 -77.5 2.5 {name=WL dir=in pinnumber=3}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout pinnumber=4}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout pinnumber=5}
 T {BL} -55 -46 0 0 0.2 0.2 {}
 T {BLB} 55 -46 0 1 0.2 0.2 {}
 T {WL} -55 -6 0 0 0.2 0.2 {}
