@@ -6,11 +6,23 @@ NETLISTS := $(LEAVES:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 PYTHON ?= python3
 
+# the project's python, with the packages of requirements.txt, comes first once `make venv` (or .ci/run)
+# has made it: the benches' scripts run as python3
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+
 LVS := build/lvs/colmux.spice build/lvs/preamp.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all pins netlists lvs layout plots read crossings test clean
+.PHONY: all venv pins netlists lvs layout plots read crossings record test clean
 all: pins netlists lvs layout
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
 
 # each leaf's symbol against its schematic: xschem takes the .subckt port order from the symbol
 pins:
@@ -58,6 +70,11 @@ read: netlists lvs layout
 # each block's shortest bench at the crossings of the ranges, outside CI: writes doc/crossings.md
 crossings: netlists lvs layout
 	$(PYTHON) benches/crossings.py
+
+# the model's long record over supply, temperature and process, outside CI: writes doc/record.md and
+# doc/plots/record.png (about 100 block runs; some 40 minutes on 8 cores)
+record: venv netlists lvs layout
+	$(PYTHON) model/record.py -j $(shell nproc)
 
 test: pins netlists lvs layout
 	$(PYTHON) -m pytest -q tests

@@ -10,8 +10,9 @@ class MeasureError(Exception):
     """A waveform file or a measurement that can't give a figure."""
 
 
-def load(path, names):
-    """The named columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), as numpy arrays."""
+def load(path, names, scale="time"):
+    """The named columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), as numpy arrays, with the
+    scale (time, or frequency for a noise or ac run) first."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
@@ -29,13 +30,12 @@ def load(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value that is not finite")
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    wanted = ["time", *names]
+    wanted = [scale, *names]
     missing = [name for name in wanted if name.lower() not in columns]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    time = columns["time"]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    if np.any(np.diff(columns[scale]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
     return {name: columns[name.lower()] for name in wanted}
 
 

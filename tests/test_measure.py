@@ -98,3 +98,12 @@ def test_emit_refuses_a_missing_value(capsys):
         measure.emit("t_fast_ns", None)
     with pytest.raises(measure.MeasureError):
         measure.emit("t_fast_ns", float("nan"))
+
+
+def test_load_with_a_frequency_scale(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("frequency inoise_spectrum\n1e6 2e-12\n1e7 3e-12\n")
+    wave = measure.load(path, ["inoise_spectrum"], "frequency")
+    assert list(wave["frequency"]) == [1e6, 1e7]
+    with pytest.raises(measure.MeasureError):
+        measure.load(path, ["inoise_spectrum"])
