@@ -451,7 +451,8 @@ def offset(groups, gm, coefficients, gain, common):
 
 
 def transistors(env):
-    """(FAST access, ECO access) of the read bench's deck, run here as it is."""
+    """(FAST access, ECO access) of the read bench's deck, run here as it is; None for a mode with a failed read
+    or a broken sequence (read.py prints which)."""
     deck = (ROOT / "benches" / "read.sp").read_text().splitlines()
     body = [line for line in deck[1:] if not line.strip().lower().startswith(".include")]
     text = "* model: the read bench's reads\n" + env["includes"] + "\n".join(body) + "\n"
@@ -459,9 +460,7 @@ def transistors(env):
     found = []
     for name in ("read_fast.txt", "read_eco.txt"):
         result = read.mode(env["folder"] / name, env["vdd"])
-        if result is None:
-            raise measure.MeasureError(f"the read bench's deck: {name} has a failed read or a broken sequence")
-        found.append(result["t"] * 1e-9)
+        found.append(None if result is None else result["t"] * 1e-9)
     return found
 
 
@@ -530,11 +529,13 @@ def main():
     measure.emit("t_eco_ns", t_eco * 1e9)
     if blocks_only:
         return
-    read_fast, read_eco = transistors(env)
-    measure.emit("t_read_fast_ns", read_fast * 1e9)
-    measure.emit("t_read_eco_ns", read_eco * 1e9)
-    measure.emit("err_fast_pct", 100 * abs(t_fast - read_fast) / read_fast)
-    measure.emit("err_eco_pct", 100 * abs(t_eco - read_eco) / read_eco)
+    # a read that fails on transistors leaves its error unprinted, so model_fast fails with no value
+    for name, model_time, read_time in zip(("fast", "eco"), (t_fast, t_eco), transistors(env)):
+        if read_time is None:
+            print(f"the read bench's deck: a {name.upper()} read failed, so err_{name}_pct has no value")
+            continue
+        measure.emit(f"t_read_{name}_ns", read_time * 1e9)
+        measure.emit(f"err_{name}_pct", 100 * abs(model_time - read_time) / read_time)
 
 
 if __name__ == "__main__":
