@@ -3,7 +3,8 @@ Design review
 
 The plan of the MIMSA slice was reviewed three times: twice before and during the first circuit, by
 working failing cases by hand from the specification and the plan, and once on the whole slice at five
-corners on the schematic, before the core was drawn. Each case below held for the design as it then
+corners on the schematic, before the core was drawn. The read-path model and its faults were reviewed
+once more, on the drawn core. Each case below held for the design as it then
 stood. The fix went into the plan or the circuit, and the last column names the bench, row or run that
 covers it, with its figure.
 
@@ -234,3 +235,66 @@ its runs.
      - Own row vb_startup_ff_cold (ff_hot's devices, supply and passives at -40 C): 4.84 us. Crossings:
        start-up 4.79 to 4.85 us at all four, and 4.79 to 4.87 us with each at -40 C.
        doc/failures.md records it.
+
+Model review
+------------
+
+The model (model/readpath.py, benches/model.py) was worked through its block benches at the five corners
+(``signoff sim signoff/mimsa.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold``, extracted core), and
+each planted slip was run before it was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The cell's charge taken as its full-wordline current times the wordline's 50 % window gave 260 mV
+       on the line at tt, against 138 mV from the wordline's real shape, so the model would have
+       overstated the signal and its margin by a factor of two.
+     - major
+     - The model weighs the window by the cell's current against the wordline voltage, from its own
+       wordline ramp, up to XFER's fall (read_window), and the sense runs take their charge with the
+       same shape.
+     - model: t_cell_fast_ns 170 ps at tt against a 321 ps wordline window; row model_fast, largest
+       error 0.36 % (ss_cold), ECO 1.05 % (ss_hot, no row).
+   * - M2
+     - Pelgrom's law on the simulated devices gives 7.71 mV of bitline-referred offset at tt, 42 % above
+       the offset bench's 5.44 mV from 40 samples. A failure probability from the smaller figure would be
+       the less safe of the two.
+     - minor
+     - pfail_fast and margin_fast use the Pelgrom figure, and the datasheet gives both. The latch's
+       devices are weighted by their transconductance at the metastable point, which the latch leaves
+       within a few tens of picoseconds.
+     - model: sigma_offset_mv 7.28 to 7.84 mV over the five corners; offset (row offset_sigma): 5.44 mV.
+   * - M3
+     - A latch tail entered at 1.3 um instead of 0.13 um, the first slip chosen for the fault that must
+       move a model figure, slowed FAST access by only 0.21 ns at ss_hot (2.94 ns, schematic) and failed
+       no row: the latch takes about 0.56 ns of the access and the chain the rest.
+     - minor
+     - The fault is a pass gate of the cell entered at 1.3 um (pass_gate_long). It moves the model's
+       i_cell_ua and dv_bl_fast_mv and so margin_fast, and fails the row signal_margin (at least six
+       sigma at ss_cold and ss_hot, the architecture's budget for the read window).
+     - fault pass_gate_long (tests/faults/pass_gate_long.patch) against signal_margin. With the slip at
+       ss_hot (``signoff sim signoff/mimsa.toml model --corner ss_hot`` on the patched copy) the model
+       bench prints i_cell_ua 14.8 (39.4 without it), dv_bl_fast_mv 44.7 (106.5) and margin_fast 5.88
+       (11.5), under the row's 6.
+   * - M4
+     - The plan put hold leakage at 0.5 to 0.7 nA a bit at ff_hot; the cell leaks 4.19 nA, and no 6T of
+       sg13_lv devices meets the 850 pA stretch row.
+     - minor
+     - The row stays printed as unmet with its analysis and four attempts (doc/failures.md).
+     - leak at ff_hot (stretch row hold_leak); signoff/pending.
+   * - M5
+     - The model's sense runs show a transfer gain (SN split over line split at SAE) of 0.63 to 0.77,
+       where the plan counted on Cbl/Cs, about 2: XFER closes before the lines reach VTAP, so only part of
+       their charge reaches Cs. The latch's offset is then divided by less than planned.
+     - major
+     - Not fixed. The offset row is met (5.44 mV against 10 mV), and every read of the mismatch run is
+       right at ss_cold. A longer XFER window would cost access time.
+     - model: gain_fast 0.631 (ss_cold) to 0.747 (ff_hot); offset_sigma and mc_read.
+

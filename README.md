@@ -2,9 +2,10 @@
 
 MIMSA is one column slice of a 128-row SRAM bank in IHP SG13G2 (sg13_lv, 1.2 V), at transistor level.
 Four muxed 6T bitline pairs share one charge-transfer sense amplifier. The PMOS transfer pair, with its
-gates at a replica-biased VB, moves each bitline's charge onto small sense capacitors, so the bitline
-signal reaches the latch amplified by Cbl/Csense. A static pin ECO raises VB, which shrinks the bitline
-swing, and selects a later sense-enable tap. FAST gives the shortest access.
+gates at a replica-biased VB, moves each bitline's charge onto small sense capacitors until the line
+reaches VTAP, so the line that the cell pulled down leaves its sense node lower. A static pin ECO raises
+VB, which shrinks the bitline swing, and selects a later sense-enable tap. FAST gives the shortest
+access.
 
 ```
            WL0..15 (bank row driver)
@@ -41,30 +42,32 @@ layout/sense_core.tcl. The leaves are xschem schematics in xschem/, and spice/sl
 its capacitance extracted, the columns, write driver and sense-enable chain from their schematics with
 junction areas and estimated wire loads, over tt, ss_cold, ss_hot, ff_hot and sf_cold. *Schematic*
 figures are from `signoff sim signoff/mimsa.toml BENCH --corner tt --schematic -D core=build/spice`, which
-replaces the core's layout by its schematic with estimated wire loads.
+replaces the core's layout by its schematic with estimated wire loads. *Model* figures are the read-path
+model's (model/readpath.py), from the block benches of the bench model in the same sign-off run.
 
-| row | limit | schematic, tt | extracted, tt | extracted, worst of the corners run | bench |
-|---|---|---|---|---|---|
-| function_tt | 32 reads right | 32 | 32 | tt | rw |
-| function | 32 reads right | | 32 | 32 at all five | rw |
-| access_fast | at most 4.0 ns | 1.62 ns | 1.82 ns | 3.07 ns at ss_hot | read |
-| access_eco | at most 8.0 ns | 2.31 ns | 2.51 ns | 4.29 ns at ss_hot | read |
-| swing_eco | at most 300 mV | 150.5 mV | 157.0 mV | 258.3 mV at ff_hot | read |
-| energy_fast | at most 0.8 pJ | 0.427 pJ | 0.483 pJ | tt only | read |
-| energy_eco | at most 0.5 pJ | 0.425 pJ | 0.484 pJ | tt only | read |
-| offset_sigma | at most 10 mV | | 5.44 mV (40 samples) | tt only | offset |
-| read_snm | at least 130 mV | | | 180.9 mV, ff_hot at 1.08 V (bitcell schematic) | snm |
-| vbgen_current | at most 15 uA | 9.45 uA | 9.41 uA | tt only | vbstart |
-| vb_startup | at most 10 us | 4.81 us | 4.82 us | 4.83 us at ff_hot | vbstart |
-| mc_read | 4 reads right in all 40 samples | | | 4 in all 40, ss_cold | mcread |
-| eco_settle_to_eco | at most 1000 ns (own row) | 376 ns | 404 ns | 683 ns at ss_cold | vbstart |
-| eco_settle_to_fast | at most 1000 ns (own row) | 477 ns | 519 ns | 916 ns at ss_cold | vbstart |
-| vb_startup_ff_cold | at most 10 us (own row) | | | 4.84 us, ff_hot at -40 C | vbstart |
-| sae_gap_fast | at least 25 ps (own row) | 89.5 ps | 130.0 ps | 89.7 ps at ff_hot | read |
-| sae_gap_eco | at least 25 ps (own row) | 88.8 ps | 128.5 ps | 89.3 ps at ff_hot | read |
-| model_fast | at most 10 % | | | not built | model |
-| hold_leak (stretch) | at most 850 pA a bit | | | 4193 pA at ff_hot, unmet (bitcell schematic) | leak |
-| pfail_fast (stretch) | at most 1e-6 | | | not built | model |
+| row | limit | model, worst | schematic, tt | extracted, tt | extracted, worst of the corners run | bench |
+|---|---|---|---|---|---|---|
+| function_tt | 32 reads right | | 32 | 32 | tt | rw |
+| function | 32 reads right | | | 32 | 32 at all five | rw |
+| access_fast | at most 4.0 ns | 3.08 ns at ss_hot | 1.62 ns | 1.82 ns | 3.07 ns at ss_hot | read |
+| access_eco | at most 8.0 ns | 4.24 ns at ss_hot | 2.31 ns | 2.51 ns | 4.29 ns at ss_hot | read |
+| swing_eco | at most 300 mV | | 150.5 mV | 157.0 mV | 258.3 mV at ff_hot | read |
+| energy_fast | at most 0.8 pJ | | 0.427 pJ | 0.483 pJ | tt only | read |
+| energy_eco | at most 0.5 pJ | | 0.425 pJ | 0.484 pJ | tt only | read |
+| offset_sigma | at most 10 mV | 7.71 mV at tt (Pelgrom) | | 5.44 mV (40 samples) | tt only | offset |
+| read_snm | at least 130 mV | | | | 180.9 mV, ff_hot at 1.08 V (bitcell schematic) | snm |
+| vbgen_current | at most 15 uA | | 9.45 uA | 9.41 uA | tt only | vbstart |
+| vb_startup | at most 10 us | | 4.81 us | 4.82 us | 4.83 us at ff_hot | vbstart |
+| mc_read | 4 reads right in all 40 samples | | | | 4 in all 40, ss_cold | mcread |
+| eco_settle_to_eco | at most 1000 ns (own row) | | 376 ns | 404 ns | 683 ns at ss_cold | vbstart |
+| eco_settle_to_fast | at most 1000 ns (own row) | | 477 ns | 519 ns | 916 ns at ss_cold | vbstart |
+| vb_startup_ff_cold | at most 10 us (own row) | | | | 4.84 us, ff_hot at -40 C | vbstart |
+| sae_gap_fast | at least 25 ps (own row) | | 89.5 ps | 130.0 ps | 89.7 ps at ff_hot | read |
+| sae_gap_eco | at least 25 ps (own row) | | 88.8 ps | 128.5 ps | 89.3 ps at ff_hot | read |
+| model_fast | at most 10 % | 0.36 % at ss_cold (0.01 % at tt), against the extracted read | | | | model |
+| signal_margin | at least 6 sigma (own row) | 8.57 at ss_cold, 11.5 at ss_hot | | | | model |
+| hold_leak (stretch) | at most 850 pA a bit | | | | 4193 pA at ff_hot, unmet (bitcell schematic) | leak |
+| pfail_fast (stretch) | at most 1e-6 | 5.1e-18 at ss_cold, 7.8e-31 at ss_hot | | | | model |
 
 `signoff run signoff/sense_core.toml` judges the drawn core alone: the kit's DRC deck with no error, an
 LVS match against the core's schematic without its wire estimates, and the row core_startup (vbstart on
@@ -76,9 +79,28 @@ Each bench's shortest run at the crossings of the specification's ranges (fs at 
 -40 C and 1.32 V, ss with fast passives, ff with slow passives) is made by `make crossings`, outside CI,
 and recorded in doc/crossings.md, misses included.
 
+The read-path model is model/readpath.py, a short module of the read's equations (cell window, line
+signal, transfer, latch regeneration, offset, noise and failure probability). benches/model.py measures
+its inputs at each corner from block benches and runs the read bench's deck beside it for the error.
+`make record` runs the block benches over supply (1.0 to 1.4 V), temperature (-40 to 125 C) and the five
+process corners, outside CI, and keeps the model's access and failure probability in doc/record.md,
+failed and out-of-range points included.
+
+Planted faults are [[fault]] entries of the configurations, each a patch in tests/faults/ applied to a
+copy: startup_removed (the Vb generator's start-up injector deleted; fails vb_startup) and pass_gate_long
+(a cell pass gate entered at 1.3 um; its read current and the model's margin fall, and signal_margin
+fails) in signoff/mimsa.toml, and latch_gate_crossed (a latch gate drawn on the wrong net; fails lvs) in
+signoff/sense_core.toml. MIMSA has no logic, so it has no logic fault and no digital flow.
+
 The datasheet is doc/datasheet.md. doc/design_review.rst lists the design-review findings and what
-covers each, and doc/failures.md records the design failures met so far. Open rows and parts not built
-yet are listed in signoff/pending.
+covers each, and doc/failures.md records the design failures met so far. Open rows are listed in
+signoff/pending.
+
+Every leaf has an xschem symbol in xschem/, with its pins in the order of the block's ports, supplies
+last. xschem takes a leaf's .subckt port order from its symbol, so `make` first runs xschem/pins.py,
+which fails on a symbol whose pins differ from its schematic's ports in name, direction, order or
+pinnumber. To place the blocks in a testbench, export PDK_ROOT and PDK=ihp-sg13g2, make $HOME/.xschem,
+and run xschem with `--rcfile xschem/xschemrc`.
 
 ## Layout
 
@@ -100,12 +122,16 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 pending list.
 
 ```
-make            # netlists into build/spice, LVS netlists into build/lvs, the core's GDS into build/layout
+make            # pin check, netlists into build/spice, LVS netlists into build/lvs, the core's GDS
+make venv       # build/venv with the packages of requirements.txt (the benches' python3)
 make read       # FAST and ECO access and energy at tt
 make test       # pytest, then signoff run on signoff/mimsa.toml and signoff/sense_core.toml
 make crossings  # the crossing runs, into doc/crossings.md
-make plots      # the layout picture
+make record     # the model's record over supply, temperature and process, into doc/record.md
+make plots      # the datasheet's plots from fresh runs, into doc/plots/
 ```
+
+The README's test command is `make test`, with build/venv/bin first on PATH.
 
 `.ci/run` builds everything from a clean tree, runs `make test` and prints signoff/pending. On a fresh
 clone it took 703 s on 8 cores. It ends SIGNOFF OPEN for signoff/mimsa.toml because the model row is

@@ -10,8 +10,10 @@ Figures are marked by their source. *Extracted* figures come from `signoff run s
 the sense core (colmux, preamp, latch and Vb generator) drawn and its capacitance extracted, and the
 columns, write driver and sense-enable chain from their schematics with junction areas and estimated wire
 loads. *Schematic* figures come from `signoff sim signoff/mimsa.toml BENCH --corner tt --schematic -D
-core=build/spice`, with the core's estimated wire loads instead of its layout. "All five" means the
-corners tt, ss_cold, ss_hot, ff_hot and sf_cold. The model figures are not built yet.
+core=build/spice`, with the core's estimated wire loads instead of its layout. *Model* figures come from
+the read-path model (model/readpath.py) fed by the block benches of `benches/model.py`, which CI runs as
+the bench model of the same sign-off run, on the extracted core. "All five" means the corners tt,
+ss_cold, ss_hot, ff_hot and sf_cold.
 
 ## Pins
 
@@ -38,8 +40,9 @@ current after precharge apart from leakage, even with a column left selected.
 On the rising edge of CLK the precharge releases and WLEN rises. The row driver raises the selected
 wordline, and the cell removes a charge from one line during the read window. After the wordline has
 passed 50 %, XFER connects both lines to the sense nodes through a PMOS transfer pair whose gates sit at
-VB. Each line gives up charge towards VB + |Vtp|, so the cell's charge appears on the sense capacitors
-amplified by the ratio of bitline to sense capacitance. XFER then falls, the latch is enabled (SAE) from
+VB. Each line gives up charge towards VB + |Vtp|, and the line that the cell pulled down gives less charge to its sense capacitor. XFER
+closes before the lines reach VTAP, so the sense nodes split by 0.63 to 0.77 of the line split (model,
+all five corners) rather than by the capacitance ratio. XFER then falls, the latch is enabled (SAE) from
 tap 1 in FAST or tap 2 in ECO, and Q or QB rises. Both outputs return to zero when CLK falls.
 
 In a write cycle WE is set before CLK rises, the read selects are all high and one WSEL is high. The
@@ -73,15 +76,32 @@ ECO swing is that of the cell's bitline just before precharge.
 | bitline swing, worst | 300 mV (ff_hot) | 258 mV (ff_hot) | 300 mV (ECO) | extracted, all five |
 | transfer swing VDD - VTAP | 195.0 to 244.1 mV | 97.2 to 122.4 mV | | extracted, all five |
 
-Access times by corner (extracted):
+Access times by corner, extracted transistors (the read bench's deck as the model bench runs it) and the
+model, with the model's error:
+
+| corner | FAST, extracted | FAST, model | error | ECO, extracted | ECO, model | error |
+|---|---|---|---|---|---|---|
+| tt (1.20 V, 27 C) | 1.817 ns | 1.817 ns | 0.01 % | 2.510 ns | 2.502 ns | 0.30 % |
+| ss_cold (1.08 V, -40 C) | 2.956 ns | 2.966 ns | 0.36 % | 3.727 ns | 3.721 ns | 0.16 % |
+| ss_hot (1.08 V, 105 C) | 3.075 ns | 3.076 ns | 0.05 % | 4.288 ns | 4.243 ns | 1.05 % |
+| ff_hot (1.32 V, 105 C) | 1.377 ns | 1.372 ns | 0.35 % | 2.079 ns | 2.081 ns | 0.09 % |
+| sf_cold (1.08 V, -40 C) | 2.176 ns | 2.180 ns | 0.17 % | 2.836 ns | 2.809 ns | 0.96 % |
+
+![FAST and ECO reads at tt](plots/read.png)
+
+![access against corner](plots/access.png)
+
+Idle current of the slice from VDD at the end of a 3 ns CLK low, before the next read (extracted). It is
+the precharge topping up the lines and, in ECO, the transfer pair's drain nodes. After 1 us of CLK low it
+is under 1 nA.
 
 | corner | FAST | ECO |
 |---|---|---|
-| tt (1.20 V, 27 C) | 1.82 ns | 2.51 ns |
-| ss_cold (1.08 V, -40 C) | 2.96 ns | 3.73 ns |
-| ss_hot (1.08 V, 105 C) | 3.07 ns | 4.29 ns |
-| ff_hot (1.32 V, 105 C) | 1.38 ns | 2.08 ns |
-| sf_cold (1.08 V, -40 C) | 2.18 ns | 2.84 ns |
+| tt | 0.11 uA | 0.50 uA |
+| ss_cold | 0.04 uA | 2.61 uA |
+| ss_hot | 0.21 uA | 2.97 uA |
+| ff_hot | 1.04 uA | 1.04 uA |
+| sf_cold | 0.07 uA | 1.18 uA |
 
 Energy by block at tt (extracted), in fJ:
 
@@ -104,13 +124,28 @@ whose sense nodes start lower at SAE (221 mV against 279 mV). The chain sets hal
 | smallest sense-node split at SAE | 16.7 mV | | extracted, mcread bench, ss_cold |
 
 The offset bench drives the slice's own sense-enable chain and the bench's row driver, and finds the
-bitline difference at which the decision flips by bisection.
+bitline difference at which the decision flips by bisection. The model's offset is Pelgrom's law on the
+devices of the simulated netlist with the kit's mismatch coefficients (threshold 3.9 mV.um NMOS,
+2.2 mV.um PMOS; MIM capacitor 1 %.um), referred to the bitline through the measured transfer gain:
+
+| figure | value | source, corner |
+|---|---|---|
+| bitline-referred offset sigma, Pelgrom | 7.71 mV (7.28 to 7.84 mV) | model, tt (all five) |
+| of which one transfer device | 2.16 mV | model, tt |
+| of which the latch, SN-referred | 4.67 mV | model, tt |
+| latch noise, bitline-referred (estimate from .noise) | 0.49 mV (0.45 to 0.54 mV) | model, tt (all five) |
+
+The latch noise is an estimate. ngspice has no periodic noise analysis, so the latch is held at its
+metastable point with SAE high, its input noise current across SN and SNB is taken from .noise in its
+white band (0.1 to 10 GHz), and it is integrated on the sense nodes' capacitance over one regeneration
+time constant.
 
 ## Vb generator
 
 | figure | value | limit | source, corner |
 |---|---|---|---|
 | VDDB current | 9.41 uA | 15 uA | extracted, tt |
+| VDDB current, range | 5.17 uA (ss_cold) to 19.06 uA (ff_hot) | | extracted, all five |
 | start-up, latest of the three starts | 4.80 to 4.83 us | 10 us | extracted, all five |
 | start-up, latest of the three, ff at -40 C and 1.32 V | 4.84 us | 10 us (own row) | extracted, ff_hot at -40 C |
 | start-up from a 10 ns ramp | 0.47 to 1.89 us | | extracted, all five |
@@ -118,12 +153,17 @@ bitline difference at which the decision flips by bisection.
 | VB settling, FAST to ECO | 222 to 683 ns | 1000 ns (own row) | extracted, all five |
 | VB settling, ECO to FAST | 280 to 916 ns | 1000 ns (own row) | extracted, all five |
 
+![Vb start-up](plots/vbstart.png)
+
 ## Bitcell
 
 | figure | value | limit | source, corner |
 |---|---|---|---|
 | read SNM | 180.9 mV | 130 mV | schematic, ff, 105 C, 1.08 V |
 | hold leakage a bit | 4193 pA | 850 pA (stretch) | schematic, ff_hot |
+| hold leakage a bit | 34 pA | | schematic, tt |
+
+![read butterfly](plots/butterfly.png)
 
 ## Layout
 
@@ -134,10 +174,56 @@ columns, write driver and sense-enable chain are not drawn.
 
 ![sense core layout](plots/layout.png)
 
-## Unmet and missing
+## Read-path model
 
-Hold leakage misses the stretch limit by a factor of five. Most of it flows through the off pull-down
-and pull-up of the cell, and longer gates leak more in this kit, so it is not fixed.
+The model predicts access from figures that its block benches measure at the corner: the cell alone on
+held lines with the bench's wordline driver (read current, and its current against wordline voltage),
+the column with its 112 loads (bitline capacitance, by charge), the column with the sense core and the
+chain, with bench charges taken off BL or BLB in the cell's own timing (chain timing, transfer gain,
+latch delay against SN split), and the core held at the latch's metastable point (noise, transconductance,
+sense-node capacitance). Its equations are:
 
-The model, its FAST access error and its failure probability are not built, and the latch noise is not
-measured. Each of these stands in signoff/pending.
+| step | equation |
+|---|---|
+| cell window | t_cell = integral of Icell(V_WL(t)) dt, from CLK's rise to XFER's fall, over Icell(VDD) |
+| line signal | dV_BL = Icell t_cell / Cbl |
+| transfer | dV_SN = G min(dV_BL, VDD - VTAP) - abs(dV_os) |
+| latch and output stage | t_latch = t_0 + tau ln(VDD/2 / dV_SN) |
+| access | t = t_SAE + t_latch |
+| offset | sigma_BL^2 = 2 sigma_xfer^2 + (sigma_latch^2 + 2 (V_cm sigma_Cs)^2) / G^2 |
+| latch noise | sigma_n = sqrt(S_i tau) / C_SN / G |
+| failure | pfail = Q(margin), margin = (min(dV_BL, VDD - VTAP) - abs(dV_os)/G) / sqrt((sigma_I dV_BL)^2 + sigma_BL^2 + sigma_n^2) |
+
+The block figures by corner (model, FAST):
+
+| corner | Icell | Cbl | t_cell | dV_BL | G | t_SAE | tau | t_latch | margin | pfail |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 73.8 uA | 91.3 fF | 170 ps | 137.7 mV | 0.677 | 1.349 ns | 65 ps | 0.468 ns | 14.6 | 1.5e-48 |
+| ss_cold | 40.2 uA | 98.0 fF | 195 ps | 80.0 mV | 0.631 | 1.906 ns | 284 ps | 1.060 ns | 8.57 | 5.1e-18 |
+| ss_hot | 39.4 uA | 98.5 fF | 266 ps | 106.5 mV | 0.679 | 2.235 ns | 139 ps | 0.841 ns | 11.5 | 7.8e-31 |
+| ff_hot | 104.8 uA | 84.6 fF | 183 ps | 226.9 mV | 0.747 | 1.110 ns | 26 ps | 0.262 ns | 23.8 | 2.5e-125 |
+| sf_cold | 45.5 uA | 92.0 fF | 195 ps | 96.4 mV | 0.664 | 1.504 ns | 130 ps | 0.676 ns | 10.2 | 8.0e-25 |
+
+pfail is the chance that one read of one cell in FAST goes the wrong way. It assumes Gaussian tails of
+three independent spreads on the line: the offset from Pelgrom's law (7.3 to 7.8 mV, which is above the
+offset bench's 40-sample 5.44 mV at tt), the latch noise estimate, and the cell current's mismatch
+(2.6 to 5.5 %, from its pass gate's and pull-down's thresholds through their measured sensitivities). The
+core's own offset (dV_os, 1.7 to 2.5 mV on SN) is taken against the signal, as in the worse of reading 0
+and 1. The specification's stretch row asks for at most 1e-6 at the slow corner: 5.1e-18 at ss_cold and
+7.8e-31 at ss_hot.
+
+The record over supply (1.0 to 1.4 V) and temperature (-40 to 105 C, and 125 C outside the range) at
+each process corner is made by `make record` from the model's block runs and kept in doc/record.md:
+
+![model record](plots/record.png)
+
+## Unmet rows
+
+Hold leakage misses its stretch limit of 850 pA a bit at ff_hot: 4193 pA (schematic). No 6T cell of
+sg13_lv devices can meet it at that corner, because the off pull-down and the off pass gate alone leak at
+least 1.75 nA at their least-leaking legal sizes. The best 6T attempt held 2.47 nA (doc/failures.md).
+
+Every other row of the specification is met. Targets of the plan that are missed, with no limit of the
+specification missed: ECO spends 0.484 pJ against a 0.40 pJ target (limit 0.5 pJ, extracted, tt), the ECO
+swing at ff_hot is 258 mV against a 0.22 V target (limit 300 mV), and the latch takes up to 1.06 ns at
+ss_cold against a 0.8 ns target.

@@ -55,11 +55,24 @@ the rule still passed. The Makefile now sets PDK and fails on "IS MISSING".
 The first SNM deck forced Q on one instance and QB on another. Right at nominal, it would join two
 different cells under mismatch. The deck now uses one instance and two sweeps.
 
-## Hold leakage five times the stretch limit
+## Hold leakage out of reach
 
-4.19 nA a bit at ff_hot against 850 pA (stretch row): 3.12 nA through the off pull-down and pull-up,
-1.07 nA from BL through the off pass gate. Longer gates made it worse in this kit (10.3 nA with all L at
-0.18 um). Not fixed; listed in signoff/pending.
+At ff_hot the bitcell holds 4.19 nA a bit against the 850 pA stretch row: 1.55 nA through the off
+pull-down, 1.45 nA through the off pull-up, 1.07 nA from BL through the off pass gate and 0.12 nA of gate
+current. No 6T cell of sg13_lv devices reaches the row. At ff, 105 C and 1.32 V the NMOS off current
+rises with gate length (1.1 nA at 0.15/0.13 um, 10.5 nA at 0.15/0.5 um) because the threshold falls from
+330 mV to 118 mV, and its least value over the legal sizes is 874 pA at 0.20/0.13 um, so the off pull-down
+and the off pass gate alone hold at least 1.75 nA. NMOS gates long enough to leak less (over 40 um) keep an
+on/off ratio of only about 800, and the 112 off pass gates of a line would swamp the cell current. Four
+attempts were run with the leak bench at ff_hot and the SNM bench at 1.08 V, on scratch copies of the cell:
+
+- every length 0.18 um: 10.3 nA
+- every device 0.15 um wide, pull-up L 0.5 um: 2.50 nA, read SNM 84 mV (under the 130 mV row)
+- pass gate 0.20/0.13 um, pull-down 0.30/0.13 um: 3.46 nA, 181 mV
+- the same with a 0.30/0.39 um pull-up: 2.47 nA, 150 mV (rw 32 of 32 at tt and sf_cold)
+
+None meets the row, so the cell is kept as it is and the row stays printed as unmet. The best 6T figure is
+2.47 nA.
 
 ## Replica current too high
 
@@ -171,3 +184,25 @@ the supply, and M7 at a sixth of M1 could sink no more than about 280 nA. A thir
 0.18 V on the node with slow passives at that crossing. M7 became half of M1 (six fingers), and the
 start-up node sits under 35 mV at each of the 13 corners and crossings whose operating point was run
 (schematic). The case is kept as the row vb_startup_ff_cold.
+
+## Model's window from the wordline's 50 % points
+
+The first model took the cell's charge as its current at full wordline times the wordline's 50 % window:
+260 mV on the line at tt, where the sense runs that follow the wordline's shape give 138 mV. The
+wordline spends much of its window below the voltage at which the cell conducts fully. The model now
+weighs the window by the cell's current against the wordline voltage (its own bench ramps the wordline),
+up to XFER's fall.
+
+## Cell bench found the cell's metastable point
+
+The model's cell bench first took the read current from an operating point, which converged to the
+cell's metastable point (both nodes at 0.58 V, 2.7 uA) in spite of a nodeset. The current is now read
+from a transient that starts from the stored 0.
+
+## Latch tail slip moved access too little for a fault
+
+A latch tail drawn at 1.3 um instead of 0.13 um added only 0.21 ns to FAST access at ss_hot on the
+schematic (2.94 ns) and failed no row, because the latch takes about 0.56 ns of the 2.7 ns and the
+sense-enable chain the rest. The header at 1.3 um added 1.08 ns, but neither device has room to grow in
+the drawn core. The circuit fault that moves a model figure is a pass gate of the cell entered at 1.3 um.
+
