@@ -4,7 +4,8 @@ export PDK := ihp-sg13g2
 LEAVES := bitcell column wdrv colmux preamp latch vbgen sechain
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
-PYTHON ?= python3
+# the project venv where it exists, which has matplotlib for the plots
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 
 LVS := build/lvs/colmux.spice build/lvs/preamp.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -41,8 +42,17 @@ build/layout/sense_core.gds: layout/sense_core.tcl layout/resistor_layers.py
 	@test -s build/layout/sense_core_magic.gds || { echo "magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
 	klayout -b -r layout/resistor_layers.py -rd source=build/layout/sense_core_magic.gds -rd target=$@
 
-# picture of the drawn core, committed beside its script
-plots: doc/plots/layout.png
+# the datasheet's plots from fresh runs in build/plots, committed beside their script
+PLOTS := build/plots
+
+# The read bench runs at its rows' own corners, which are all five. With --corner the typical-only
+# energy rows would be held at every corner, and the run would fail at ff_hot. vbstart.png shows tt
+# and ss_cold, whose starts from a 10 ns ramp and from zero current are the latest.
+plots: netlists lvs doc/plots/layout.png
+	signoff sim signoff/mimsa.toml read -j 2 --out $(PLOTS)/read
+	signoff sim signoff/mimsa.toml snm --corner ff_hot --at vdd=1.08 --out $(PLOTS)/snm
+	signoff sim signoff/mimsa.toml vbstart --corner tt,ss_cold -j 2 --out $(PLOTS)/vbstart
+	$(PYTHON) doc/plots/plots.py $(PLOTS) doc/plots
 
 doc/plots/layout.png: build/layout/sense_core.gds doc/plots/layout.py
 	klayout -zz -r doc/plots/layout.py -rd gds=$< -rd png=$@
