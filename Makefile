@@ -4,8 +4,7 @@ export PDK := ihp-sg13g2
 LEAVES := bitcell column wdrv colmux preamp latch vbgen sechain
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
-# the project venv where it exists, which has matplotlib for the plots
-PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
+PYTHON ?= python3
 
 # the project's python, with the packages of requirements.txt, comes first once `make venv` (or .ci/run)
 # has made it: the benches' scripts run as python3
@@ -61,11 +60,12 @@ build/layout/sense_core.gds: layout/sense_core.tcl layout/resistor_layers.py
 # the datasheet's plots from fresh runs in build/plots, committed beside their script
 PLOTS := build/plots
 
-# The read bench runs at its rows' own corners, which are all five. With --corner the typical-only
-# energy rows would be held at every corner, and the run would fail at ff_hot. vbstart.png shows tt
-# and ss_cold, whose starts from a 10 ns ramp and from zero current are the latest.
-plots: netlists lvs doc/plots/layout.png
-	signoff sim signoff/mimsa.toml read -j 2 --out $(PLOTS)/read
+# read.png is the read bench at tt; access.png takes both series from the model bench, which runs the
+# read bench's deck at each of its corners beside its block benches. vbstart.png shows tt and ss_cold,
+# whose starts from a 10 ns ramp and from zero current are the latest. record.png comes from make record.
+plots: venv netlists lvs doc/plots/layout.png record
+	signoff sim signoff/mimsa.toml read --corner tt --out $(PLOTS)/read
+	signoff sim signoff/mimsa.toml model -j 5 --out $(PLOTS)/model
 	signoff sim signoff/mimsa.toml snm --corner ff_hot --at vdd=1.08 --out $(PLOTS)/snm
 	signoff sim signoff/mimsa.toml vbstart --corner tt,ss_cold -j 2 --out $(PLOTS)/vbstart
 	$(PYTHON) doc/plots/plots.py $(PLOTS) doc/plots

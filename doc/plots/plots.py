@@ -24,10 +24,11 @@ VBSTART_CORNERS = ["tt", "ss_cold"]
 LEAD_IN = 0.5e-9
 
 # one entry a series: (label, run folder under the runs folder, bench, FAST figure, ECO figure)
+# the model bench runs the read bench's deck beside its block benches, so one run gives both series
 SERIES = [
-    ("transistors, extracted core", "read", "read", "t_fast_ns", "t_eco_ns"),
+    ("transistors, extracted core", "model", "model", "t_read_fast_ns", "t_read_eco_ns"),
+    ("model", "model", "model", "t_fast_ns", "t_eco_ns"),
 ]
-NOT_YET = "the model has no bench yet, so model.t_fast_ns and model.t_eco_ns are not plotted"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -300,8 +301,6 @@ def access_plot(runs, out):
                   + ", ".join(f"{corner} {value:.3f} ns" for corner, value in zip(CORNERS, row)))
     for mode, limit in LIMITS.items():
         axis.axhline(limit, color=colors[mode], lw=0.9, ls="--", label=f"{mode} limit {limit:g} ns")
-    if len(SERIES) == 1:
-        print(f"access.png: only the series '{SERIES[0][0]}'; {NOT_YET}")
     axis.set_xticks(place, labels)
     axis.set_xlim(-0.5, len(CORNERS) - 0.5)
     axis.set_ylim(0, max(LIMITS.values()) * 1.1)
