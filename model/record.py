@@ -54,6 +54,10 @@ def parse(log):
         text = Path(log).read_text()
     except OSError:
         return {"failed": "no log: the run did not start"}
+    return parse_text(text)
+
+
+def parse_text(text):
     values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)
               if re.fullmatch(r"[-+0-9.eE]+", value)}
     if all(name in values for name in FIGURES):

@@ -226,3 +226,45 @@ def test_numbers_with_units():
     assert netlist.number("2meg") == pytest.approx(2e6)
     with pytest.raises(measure.MeasureError):
         netlist.number("wide")
+
+
+def sense_wave(sae_at=2.3e-9, q_at=2.8e-9, split=0.05):
+    """One sense run: CLK up at 1 ns, WL 1.5-1.8 ns, XFER 1.7-2.2 ns, SAE at sae_at, Q at q_at (edges 50 ps)."""
+    time = np.arange(0, 9e-9, 5e-12)
+    return {
+        "time": time,
+        "v(clk)": waves.pulse(time, 0.975e-9, 8.975e-9, 0, VDD),
+        "v(wlx)": waves.pulse(time, 1.475e-9, 1.775e-9, 0, VDD),
+        "v(xfer)": waves.pulse(time, 1.675e-9, 2.175e-9, 0, VDD),
+        "v(sae)": waves.pulse(time, sae_at - 25e-12, 8.975e-9, 0, VDD),
+        "v(q)": waves.pulse(time, q_at - 25e-12, 8.975e-9, 0, VDD),
+        "v(qb)": np.zeros_like(time),
+        "v(xcore.sn)": np.full_like(time, 0.3 + split / 2),
+        "v(xcore.snb)": np.full_like(time, 0.3 - split / 2),
+        "v(vtap)": np.full_like(time, 0.98),
+    }
+
+
+def test_sense_run_timing_known_answer():
+    found = model.timing(sense_wave(), VDD)
+    assert found["wl_on"] == pytest.approx(0.5e-9, abs=5e-12)
+    assert found["wl_off"] == pytest.approx(0.8e-9, abs=5e-12)
+    assert found["xfer_on"] == pytest.approx(0.7e-9, abs=5e-12)
+    assert found["xfer_off"] == pytest.approx(1.2e-9, abs=5e-12)
+    assert found["sae"] == pytest.approx(1.3e-9, abs=5e-12)
+    assert found["split"] == pytest.approx(0.05)
+    assert found["common"] == pytest.approx(0.3)
+    value, rise = found["decision"]
+    assert value == 1 and rise - found["clock"] - found["sae"] == pytest.approx(0.5e-9, abs=5e-12)
+    # the other output rising instead reads 0, and a later SAE moves only SAE
+    swapped = sense_wave()
+    swapped["v(q)"], swapped["v(qb)"] = swapped["v(qb)"], swapped["v(q)"]
+    assert model.timing(swapped, VDD)["decision"][0] == 0
+    assert model.timing(sense_wave(sae_at=2.5e-9), VDD)["sae"] == pytest.approx(1.5e-9, abs=5e-12)
+
+
+def test_sense_run_without_sae_fails():
+    wave = sense_wave()
+    wave["v(sae)"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        model.timing(wave, VDD)

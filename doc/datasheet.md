@@ -11,9 +11,10 @@ the sense core (colmux, preamp, latch and Vb generator) drawn and its capacitanc
 columns, write driver and sense-enable chain from their schematics with junction areas and estimated wire
 loads. *Schematic* figures come from `signoff sim signoff/mimsa.toml BENCH --corner tt --schematic -D
 core=build/spice`, with the core's estimated wire loads instead of its layout. *Model* figures come from
-the read-path model (model/readpath.py) fed by the block benches of `benches/model.py`, which CI runs as
-the bench model of the same sign-off run, on the extracted core. "All five" means the corners tt,
-ss_cold, ss_hot, ff_hot and sf_cold.
+the read-path model (model/readpath.py) fed by the block benches of `benches/model.py` on the extracted
+core. The model figures here were made by `signoff sim signoff/mimsa.toml model --corner
+tt,ss_cold,ss_hot,ff_hot,sf_cold`, the bench that CI's sign-off run holds to the rows model_fast,
+signal_margin and pfail_fast. "All five" means the corners tt, ss_cold, ss_hot, ff_hot and sf_cold.
 
 ## Pins
 
