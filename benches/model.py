@@ -521,6 +521,8 @@ def main():
     measure.emit("noise_density_fa", math.sqrt(density) * 1e15)
     measure.emit("c_sense_ff", c_side * 1e15)
     measure.emit("metastable_mv", metastable * 1e3)
+    print("latch noise: an estimate from .noise at the metastable point (ngspice has no periodic noise analysis); "
+          "sigma_noise_mv, margin_fast and pfail_* include it")
     measure.emit("sigma_noise_mv", sigma_noise * 1e3)
     measure.emit("margin_fast", readpath.margin(corner, fast))
     measure.emit("pfail_fast", readpath.pfail(corner, fast))
