@@ -282,7 +282,8 @@ each planted slip was run before it was kept.
      - fault pass_gate_long (tests/faults/pass_gate_long.patch) against signal_margin. With the slip at
        ss_hot (``signoff sim signoff/mimsa.toml model --corner ss_hot`` on the patched copy) the model
        bench prints i_cell_ua 14.8 (39.4 without it), dv_bl_fast_mv 44.7 (106.5) and margin_fast 5.88
-       (11.5), under the row's 6.
+       (11.5), under the row's 6. The read of the slice slows from 3.075 to 3.172 ns, and the model,
+       at 3.196 ns, follows it within 0.75 %.
    * - M4
      - The plan put hold leakage at 0.5 to 0.7 nA a bit at ff_hot; the cell leaks 4.19 nA, and no 6T of
        sg13_lv devices meets the 850 pA stretch row.
