@@ -206,3 +206,10 @@ schematic (2.94 ns) and failed no row, because the latch takes about 0.56 ns of 
 sense-enable chain the rest. The header at 1.3 um added 1.08 ns, but neither device has room to grow in
 the drawn core. The circuit fault that moves a model figure is a pass gate of the cell entered at 1.3 um.
 
+
+## Noise bench latched at one record point
+
+At ff, 1.0 V and 27 C, a point of the model's record outside the specification's supply range, the
+noise bench's operating point came out latched (SN - SNB = -1.0 V) instead of at the latch's metastable
+point, so the bench refused the point and the record keeps it as failed. The bench relies on the core's
+symmetry for the operating point; it is not fixed.
