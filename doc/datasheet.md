@@ -214,7 +214,13 @@ and 1. The specification's stretch row asks for at most 1e-6 at the slow corner:
 7.8e-31 at ss_hot.
 
 The record over supply (1.0 to 1.4 V) and temperature (-40 to 105 C, and 125 C outside the range) at
-each process corner is made by `make record` from the model's block runs and kept in doc/record.md:
+each process corner is made by `make record` from the model's block runs (model, extracted core, with
+typical passives at tt, sf and fs, slow at ss and fast at ff) and kept in doc/record.md. Of its 100
+points, one did not run: at ff, 1.0 V and 27 C the noise bench's operating point latched (doc/failures.md).
+Inside the specification's range of the grid (1.1 to 1.3 V, -40 to 105 C) the model's FAST access is at
+most 2.94 ns and ECO at most 4.08 ns (ss, 1.1 V, 105 C), and the FAST margin at least 9.0 sigma
+(pfail 1.4e-19, ss, 1.1 V, -40 C). The slowest point of the record is ss at 1.0 V and -40 C, outside the
+range: 3.93 ns FAST, 4.76 ns ECO, margin 6.7 sigma.
 
 ![model record](plots/record.png)
 
