@@ -30,8 +30,9 @@ pins:
 
 netlists: $(NETLISTS)
 
-# one xschem call at a time: several starting together can exit with no netlist
-build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# one xschem call at a time: several starting together can exit with no netlist; a netlist holds the
+# leaves that its schematic places (the column its bitcells), so it follows every leaf schematic
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(LEAVES:%=xschem/%.sch) xschem/xschemrc
 	@mkdir -p build/spice $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/spice $< >build/spice/$*.log 2>&1

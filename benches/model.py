@@ -5,8 +5,9 @@ Blocks: the cell alone on held lines (read current and its threshold sensitiviti
 capacitance by charge), the column with the sense core and the chain (timing, transfer gain, latch delay
 against SN split, from charges taken off BL or BLB during the wordline window), the core with SAE high at
 the latch's metastable point (.noise, transconductances, sense-node capacitance). Offset comes from the
-devices of the simulated netlist and the kit's mismatch coefficients. With --blocks the read of the slice
-is left out (the model's long record).
+devices of the simulated netlist and the kit's mismatch coefficients. The transistors' access is the
+read bench's deck run to the end of its first four reads. With --blocks the read of the slice is left out
+(the model's long record).
 """
 
 import math
@@ -20,7 +21,6 @@ import numpy as np
 
 import measure
 import netlist
-import read
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -33,6 +33,9 @@ DELVTO_STEP = 5e-3           # threshold step for the cell's sensitivities, V
 CHARGE_STEP = 0.1            # bitline step for its capacitance, V
 HIGH = 8e-9                  # clock high of the sense runs: the latest ECO decision at ss is near 4.3 ns
 NOISE_BAND = (1e8, 1e10)     # white part of the latch's input noise, above the flicker corner, Hz
+READ_BENCH_STOP = "2172n"    # the read bench's run; the model takes its first four reads, to 36.5 ns
+READ_STOP = "36.5n"
+READ_COUNT = 4
 SENSE_PROBES = ["v(clk)", "v(wlx)", "v(xfer)", "v(sae)", "v(q)", "v(qb)", "v(xcore.sn)", "v(xcore.snb)", "v(vtap)"]
 
 INCLUDES = """.include "{header}"
@@ -451,17 +454,32 @@ def offset(groups, gm, coefficients, gain, common):
 
 
 def transistors(env):
-    """(FAST access, ECO access) of the read bench's deck, run here as it is; None for a mode with a failed read
-    or a broken sequence (read.py prints which)."""
+    """(FAST access, ECO access) of the slice from the read bench's deck, run here up to the end of its first
+    group of reads (four reads of 0 and 1 with 6 ns of CLK high and 3 ns of CLK low, each after a previous
+    read); None for a mode in which a read failed."""
     deck = (ROOT / "benches" / "read.sp").read_text().splitlines()
     body = [line for line in deck[1:] if not line.strip().lower().startswith(".include")]
-    text = "* model: the read bench's reads\n" + env["includes"] + "\n".join(body) + "\n"
+    runs = [index for index, line in enumerate(body) if line.split()[:3] == ["tran", "5n", READ_BENCH_STOP]]
+    if len(runs) != 2:
+        raise measure.MeasureError(f"benches/read.sp: {len(runs)} runs of tran 5n {READ_BENCH_STOP}, not one a mode")
+    for index in runs:
+        body[index] = f"tran 5n {READ_STOP}"
+    text = "* model: the read bench's first reads\n" + env["includes"] + "\n".join(body) + "\n"
     spice(env["folder"], "read", text)
-    found = []
-    for name in ("read_fast.txt", "read_eco.txt"):
-        result = read.mode(env["folder"] / name, env["vdd"])
-        found.append(None if result is None else result["t"] * 1e-9)
-    return found
+    return [first_reads(env["folder"] / name, env["vdd"]) for name in ("read_fast.txt", "read_eco.txt")]
+
+
+def first_reads(path, vdd):
+    """The longest access of the reads in a read bench wave file, or None when one failed or the run does not
+    hold the reads of the bench's first group."""
+    wave = measure.load(path, ["v(clk)", "v(q)", "v(qb)", "v(expq)"])
+    found = measure.reads(wave, vdd)
+    if len(found) != READ_COUNT:
+        raise measure.MeasureError(f"{path.name}: {len(found)} reads, not {READ_COUNT}")
+    failed = [index for index, (*_, access) in enumerate(found) if access is None]
+    for index in failed:
+        print(f"{path.name}: read {index} failed or gave the wrong value")
+    return None if failed else max(access for *_, access in found)
 
 
 def environment():

@@ -24,26 +24,32 @@ def number(text):
 
 
 def subcircuits(text):
-    """{name: (ports, [instance lines])} of every .subckt, with continuation lines joined."""
+    """{name: (ports, [instance lines])} of every .subckt, with continuation lines joined. A netlist that
+    places a leaf may carry its own copy of it: copies that differ are an error (one of them is stale)."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    found, current = {}, None
+    definitions, current = [], None
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         key = words[0].lower()
         if key == ".subckt":
-            current = words[1].lower()
-            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+            current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
+            definitions.append(current)
         elif key == ".ends":
             current = None
         elif current and key[0] == "x":
-            found[current][1].append(words)
+            current[2].append([w.lower() for w in words])
+    found = {}
+    for name, ports, instances in definitions:
+        if name in found and found[name] != (ports, instances):
+            raise measure.MeasureError(f"the netlist holds two different .subckt {name}")
+        found[name] = (ports, instances)
     return found
 
 

@@ -268,3 +268,28 @@ def test_sense_run_without_sae_fails():
     wave["v(sae)"] = np.zeros_like(wave["time"])
     with pytest.raises(measure.MeasureError):
         model.timing(wave, VDD)
+
+
+def test_a_stale_copy_of_a_leaf_fails():
+    text = (CASES / "sense_devices.spice").read_text()
+    cell = text[text.index(".subckt bitcell"):]
+    assert netlist.flatten(text + cell, "bitcell", model.KIT_DEVICES, "xcell.")
+    with pytest.raises(measure.MeasureError, match="two different .subckt bitcell"):
+        netlist.flatten(text + cell.replace("l=0.13u", "l=1.3u", 1), "bitcell", model.KIT_DEVICES, "xcell.")
+
+
+def test_first_reads_take_the_longest_and_refuse_a_failed_one(tmp_path):
+    from test_benches import read_wave
+    access = [1.5e-9, 1.7e-9, 1.6e-9, 1.55e-9] + [1.5e-9] * 6
+    wave = read_wave(access=access)
+    cut = wave["time"] <= 36.5e-9
+    waves.write(tmp_path / "read_fast.txt", {name: np.asarray(column)[cut] for name, column in wave.items()})
+    assert model.first_reads(tmp_path / "read_fast.txt", VDD) == pytest.approx(1.7e-9, abs=20e-12)
+    answers = [1 - k % 2 for k in range(10)]
+    answers[2] = None
+    wave = read_wave(access=access, answers=answers)
+    waves.write(tmp_path / "read_eco.txt", {name: np.asarray(column)[cut] for name, column in wave.items()})
+    assert model.first_reads(tmp_path / "read_eco.txt", VDD) is None
+    waves.write(tmp_path / "short.txt", {name: np.asarray(column)[wave["time"] <= 20e-9] for name, column in wave.items()})
+    with pytest.raises(measure.MeasureError, match="reads, not 4"):
+        model.first_reads(tmp_path / "short.txt", VDD)

@@ -213,3 +213,13 @@ At ff, 1.0 V and 27 C, a point of the model's record outside the specification's
 noise bench's operating point came out latched (SN - SNB = -1.0 V) instead of at the latch's metastable
 point, so the bench refused the point and the record keeps it as failed. The bench relies on the core's
 symmetry for the operating point; it is not fixed.
+
+## Column netlist kept a stale bitcell
+
+The fault pass_gate_long changes the bitcell's schematic, and the copy that the sign-off command rebuilt
+kept the old cell inside the column's netlist: xschem writes the bitcell's subcircuit into the column's
+netlist, but that netlist's rule did not depend on the bitcell's schematic. The sign-off netlist then held
+two different bitcells, and the model's Pelgrom figure took the old pass gate (4.10 % of cell-current
+spread in place of 1.33 %). Every netlist now follows every leaf schematic, and the model's netlist reader
+refuses two different copies of one subcircuit.
+
