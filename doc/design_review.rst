@@ -261,7 +261,7 @@ each planted slip was run before it was kept.
        wordline ramp, up to XFER's fall (read_window), and the sense runs take their charge with the
        same shape.
      - model: t_cell_fast_ns 170 ps at tt against a 321 ps wordline window; row model_fast, largest
-       error 0.36 % (ss_cold), ECO 1.05 % (ss_hot, no row).
+       error 0.36 % (ss_cold), ECO 0.96 % (sf_cold, no row), against the slice's first four reads.
    * - M2
      - Pelgrom's law on the simulated devices gives 7.71 mV of bitline-referred offset at tt, 42 % above
        the offset bench's 5.44 mV from 40 samples. A failure probability from the smaller figure would be
@@ -279,11 +279,11 @@ each planted slip was run before it was kept.
      - The fault is a pass gate of the cell entered at 1.3 um (pass_gate_long). It moves the model's
        i_cell_ua and dv_bl_fast_mv and so margin_fast, and fails the row signal_margin (at least six
        sigma at ss_cold and ss_hot, the architecture's budget for the read window).
-     - fault pass_gate_long (tests/faults/pass_gate_long.patch) against signal_margin. With the slip at
-       ss_hot (``signoff sim signoff/mimsa.toml model --corner ss_hot`` on the patched copy) the model
-       bench prints i_cell_ua 14.8 (39.4 without it), dv_bl_fast_mv 44.7 (106.5) and margin_fast 5.88
-       (11.5), under the row's 6. The read of the slice slows from 3.075 to 3.172 ns, and the model,
-       at 3.196 ns, follows it within 0.75 %.
+     - fault pass_gate_long (tests/faults/pass_gate_long.patch) against signal_margin, in
+       ``signoff run signoff/mimsa.toml``. With the slip the model bench prints at ss_hot i_cell_ua 14.8
+       (39.4 without it), dv_bl_fast_mv 44.7 (106.5) and margin_fast 5.88 (11.5), under the row's 6,
+       and at ss_cold 22.0 uA, 53.2 mV and 6.46 (8.57). The slice's FAST read at ss_hot slows from
+       3.075 to 3.150 ns, and the model, at 3.196 ns, follows it within 1.45 %.
    * - M4
      - The plan put hold leakage at 0.5 to 0.7 nA a bit at ff_hot; the cell leaks 4.19 nA, and no 6T of
        sg13_lv devices meets the 850 pA stretch row.

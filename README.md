@@ -134,5 +134,6 @@ make plots      # the datasheet's plots from fresh runs, into doc/plots/
 The README's test command is `make test`, with build/venv/bin first on PATH.
 
 `.ci/run` builds everything from a clean tree, runs `make test` and prints signoff/pending. On a fresh
-clone it took 703 s on 8 cores. It ends SIGNOFF OPEN for signoff/mimsa.toml because the model row is
-not built yet, and SIGNOFF PASS for signoff/sense_core.toml.
+clone with an empty HOME it took 1691 s on 8 cores (163 CPU-minutes), over the plan's budget of 120
+CPU-minutes: the model bench and its fault add about 70. It ends SIGNOFF PASS for both configurations;
+signoff/pending holds only the stretch row hold_leak, which gates nothing.

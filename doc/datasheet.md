@@ -12,9 +12,9 @@ columns, write driver and sense-enable chain from their schematics with junction
 loads. *Schematic* figures come from `signoff sim signoff/mimsa.toml BENCH --corner tt --schematic -D
 core=build/spice`, with the core's estimated wire loads instead of its layout. *Model* figures come from
 the read-path model (model/readpath.py) fed by the block benches of `benches/model.py` on the extracted
-core. The model figures here were made by `signoff sim signoff/mimsa.toml model --corner
-tt,ss_cold,ss_hot,ff_hot,sf_cold`, the bench that CI's sign-off run holds to the rows model_fast,
-signal_margin and pfail_fast. "All five" means the corners tt, ss_cold, ss_hot, ff_hot and sf_cold.
+core. The model figures here were made by `signoff run signoff/mimsa.toml` (the bench model, which the
+sign-off holds to the rows model_fast, signal_margin and pfail_fast) and, for the record, by
+`make record`. "All five" means the corners tt, ss_cold, ss_hot, ff_hot and sf_cold.
 
 ## Pins
 
@@ -77,15 +77,16 @@ ECO swing is that of the cell's bitline just before precharge.
 | bitline swing, worst | 300 mV (ff_hot) | 258 mV (ff_hot) | 300 mV (ECO) | extracted, all five |
 | transfer swing VDD - VTAP | 195.0 to 244.1 mV | 97.2 to 122.4 mV | | extracted, all five |
 
-Access times by corner, extracted transistors (the read bench's deck as the model bench runs it) and the
-model, with the model's error:
+Access times by corner: the read bench's worst of ten reads (extracted), the model, and the model's
+error against the slice's first four reads of each mode, which the model bench runs from the read bench's
+deck (`signoff run signoff/mimsa.toml`, bench model):
 
 | corner | FAST, extracted | FAST, model | error | ECO, extracted | ECO, model | error |
 |---|---|---|---|---|---|---|
 | tt (1.20 V, 27 C) | 1.817 ns | 1.817 ns | 0.01 % | 2.510 ns | 2.502 ns | 0.30 % |
-| ss_cold (1.08 V, -40 C) | 2.956 ns | 2.966 ns | 0.36 % | 3.727 ns | 3.721 ns | 0.16 % |
-| ss_hot (1.08 V, 105 C) | 3.075 ns | 3.076 ns | 0.05 % | 4.288 ns | 4.243 ns | 1.05 % |
-| ff_hot (1.32 V, 105 C) | 1.377 ns | 1.372 ns | 0.35 % | 2.079 ns | 2.081 ns | 0.09 % |
+| ss_cold (1.08 V, -40 C) | 2.956 ns | 2.966 ns | 0.36 % | 3.727 ns | 3.721 ns | 0.07 % |
+| ss_hot (1.08 V, 105 C) | 3.075 ns | 3.076 ns | 0.05 % | 4.288 ns | 4.243 ns | 0.61 % |
+| ff_hot (1.32 V, 105 C) | 1.377 ns | 1.372 ns | 0.32 % | 2.079 ns | 2.081 ns | 0.09 % |
 | sf_cold (1.08 V, -40 C) | 2.176 ns | 2.180 ns | 0.17 % | 2.836 ns | 2.809 ns | 0.96 % |
 
 ![FAST and ECO reads at tt](plots/read.png)
