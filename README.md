@@ -128,8 +128,11 @@ make read       # FAST and ECO access and energy at tt
 make test       # pytest, then signoff run on signoff/mimsa.toml and signoff/sense_core.toml
 make crossings  # the crossing runs, into doc/crossings.md
 make record     # the model's record over supply, temperature and process, into doc/record.md
-make plots      # the datasheet's plots from fresh runs, into doc/plots/
+make plots      # the datasheet's plots from fresh runs, into doc/plots/ (runs make record first)
 ```
+
+On a clean clone `make plots`, the record included, took 83 minutes on 8 cores; `make record` alone
+takes about an hour.
 
 The README's test command is `make test`, with build/venv/bin first on PATH.
 
