@@ -225,7 +225,7 @@ def cell_devices(devices):
 
 
 def cell(env, devices, coefficients):
-    """((wordline voltages, cell currents), read current at VDD, relative sigma of it, sensitivities)."""
+    """((wordline voltages, cell currents), read current at VDD, relative sigma of it)."""
     pass_gate, pull_down, q, qb = cell_devices(devices)
     stop = RAMP + 1e-9
     steps = ["tran 10p {stop:.4e}".format(stop=stop), "set wr_singlescale", "set wr_vecnames", "wrdata cell.txt v(wl) i(vbl)"]
@@ -253,7 +253,7 @@ def cell(env, devices, coefficients):
         slope = (up - down) / (2 * DELVTO_STEP) / current
         sigma = readpath.pelgrom(coefficients["nmos", "delvto"], netlist.area(device))
         sensitivities.append((slope, sigma))
-    return curve, current, readpath.cell_sigma(sensitivities), sensitivities
+    return curve, current, readpath.cell_sigma(sensitivities)
 
 
 def column(env):
@@ -385,7 +385,7 @@ def sense(env, eco, curve, i_cell, c_bl):
               f"SN split {result['split'] * 1e3:7.2f} mV, SAE to output {delay * 1e12:6.1f} ps")
     gain, split_offset = transfer_gain(points, swing)
     t_latch0, tau = fit_latch(delays, vdd)
-    mode = readpath.Mode(t_sae=base["sae"], t_read=t_read, gain=float(gain), split_offset=float(split_offset),
+    mode = readpath.Mode(t_sae=base["sae"], t_read=t_read, gain=gain, split_offset=split_offset,
                          swing=swing, t_latch0=t_latch0, tau=tau)
     extra = {"common": base["common"], "t_wl_on": base["wl_on"], "t_wl": base["wl_off"] - base["wl_on"]}
     return mode, extra
@@ -419,16 +419,16 @@ def latch_devices(devices):
 
 
 def noise(env, groups):
-    """(input noise current density in A^2/Hz, {device name: gm}, sense-node capacitance a side in F)."""
-    names = [d.name for key, found in groups.items() if key[0] == "latch" for d in found]
+    """(input noise current density in A^2/Hz, {device name: gm}, sense-node capacitance a side in F, metastable
+    SN voltage in V)."""
     devices = {d.name: d for key, found in groups.items() if key[0] == "latch" for d in found}
-    gm_lines = [f"print {spice_name(devices[name])}[gm]" for name in names]
+    gm_lines = [f"print {spice_name(device)}[gm]" for device in devices.values()]
     text = NOISE.format(includes=env["includes"], gm="\n".join(gm_lines), low=NOISE_BAND[0] / 10, high=NOISE_BAND[1] * 10)
     output = spice(env["folder"], "noise", text)
     sn, snb = printed(output, "v(xcore.sn)"), printed(output, "v(xcore.snb)")
     if abs(sn - snb) > 1e-3:
         raise measure.MeasureError(f"noise: the latch is not at its metastable point (SN - SNB = {(sn - snb) * 1e3:.3g} mV)")
-    gm = {name: printed(output, f"{spice_name(devices[name])}[gm]") for name in names}
+    gm = {name: printed(output, f"{spice_name(device)}[gm]") for name, device in devices.items()}
     wave = measure.load(env["folder"] / "noise.txt", ["inoise_spectrum"], "frequency")
     band = (wave["frequency"] >= NOISE_BAND[0]) & (wave["frequency"] <= NOISE_BAND[1])
     if band.sum() < 3:
@@ -488,7 +488,6 @@ def environment():
     return {
         "folder": folder,
         "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "temp": float(os.environ["SIGNOFF_TEMP"]),
         "header": header,
         "netlist": Path(cells).read_text(),
         "includes": INCLUDES.format(header=header, netlist=cells, root=ROOT),
@@ -503,7 +502,7 @@ def main():
     vdd = env["vdd"]
     coefficients = mismatch(env["header"])
 
-    curve, i_cell, sigma_cell, sensitivities = cell(env, netlist.flatten(env["netlist"], "bitcell", KIT_DEVICES, "xcell."), coefficients)
+    curve, i_cell, sigma_cell = cell(env, netlist.flatten(env["netlist"], "bitcell", KIT_DEVICES, "xcell."), coefficients)
     c_bl = column(env)
     fast, extra_fast = sense(env, 0, curve, i_cell, c_bl)
     eco, extra_eco = sense(env, 1, curve, i_cell, c_bl)

@@ -28,10 +28,6 @@ cell = ["bitcell", "column", "wdrv", "sense_core", "sechain"]
 """
 
 
-class RecordError(Exception):
-    pass
-
-
 def corner_name(process):
     return "tt" if process == "tt" else f"{process}_record"
 
