@@ -490,10 +490,10 @@ C {lab_pin.sym} 280 2120 0 0 {name=l361 lab=SAE}
 C {lab_pin.sym} 320 2090 2 0 {name=l362 lab=RST}
 C {lab_pin.sym} 320 2120 2 0 {name=l363 lab=VSS}
 C {lab_pin.sym} 320 2150 2 0 {name=l364 lab=VSS}
-T {precharge: PCHB falls once CK, WLEN and WEN are low; from CKB, WLENB and WENB, so that it falls early after a write} -300 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 2420 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge: PCHB falls once CK or the restore tap and WLEN and WEN are low; from CKB, RES, WLENB and WENB, so that it falls early after a write} -300 2320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 2420 0 0 {name=M92 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 2420 0 0 {name=l365 lab=CKB}
-C {lab_pin.sym} -280 2390 2 0 {name=l366 lab=VDD}
+C {lab_pin.sym} -280 2390 2 0 {name=l366 lab=WX17}
 C {lab_pin.sym} -280 2420 2 0 {name=l367 lab=VDD}
 C {lab_pin.sym} -280 2450 2 0 {name=l368 lab=PX}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 2420 0 0 {name=M93 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -556,3 +556,104 @@ C {lab_pin.sym} 100 2790 0 0 {name=l410 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 2760 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 300 2730 0 0 {name=l411 lab=RST}
 C {lab_pin.sym} 300 2790 0 0 {name=l412 lab=VSS}
+T {restore tap: three stages after SAE, so that PCHB falls again once the latch has decided (0.5 to 0.9 ns after the output); a write has no SAE and no restore} -300 2920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2420 0 0 {name=M102 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 2420 0 0 {name=l413 lab=RES}
+C {lab_pin.sym} 1720 2390 2 0 {name=l414 lab=WX17}
+C {lab_pin.sym} 1720 2420 2 0 {name=l415 lab=VDD}
+C {lab_pin.sym} 1720 2450 2 0 {name=l416 lab=PX}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2420 0 0 {name=M103 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 2420 0 0 {name=l417 lab=RES}
+C {lab_pin.sym} 1920 2390 2 0 {name=l418 lab=PX}
+C {lab_pin.sym} 1920 2420 2 0 {name=l419 lab=VSS}
+C {lab_pin.sym} 1920 2450 2 0 {name=l420 lab=WX15}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 3020 0 0 {name=M104 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 3020 0 0 {name=l421 lab=CK}
+C {lab_pin.sym} -280 2990 2 0 {name=l422 lab=VDD}
+C {lab_pin.sym} -280 3020 2 0 {name=l423 lab=VDD}
+C {lab_pin.sym} -280 3050 2 0 {name=l424 lab=R1B}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 3020 0 0 {name=M105 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 3020 0 0 {name=l425 lab=SAE}
+C {lab_pin.sym} -80 2990 2 0 {name=l426 lab=VDD}
+C {lab_pin.sym} -80 3020 2 0 {name=l427 lab=VDD}
+C {lab_pin.sym} -80 3050 2 0 {name=l428 lab=R1B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3020 0 0 {name=M106 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 3020 0 0 {name=l429 lab=SAE}
+C {lab_pin.sym} 120 2990 2 0 {name=l430 lab=R1B}
+C {lab_pin.sym} 120 3020 2 0 {name=l431 lab=VSS}
+C {lab_pin.sym} 120 3050 2 0 {name=l432 lab=RX1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3020 0 0 {name=M107 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3020 0 0 {name=l433 lab=CK}
+C {lab_pin.sym} 320 2990 2 0 {name=l434 lab=RX1}
+C {lab_pin.sym} 320 3020 2 0 {name=l435 lab=VSS}
+C {lab_pin.sym} 320 3050 2 0 {name=l436 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3020 0 0 {name=M108 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 3020 0 0 {name=l437 lab=R1B}
+C {lab_pin.sym} 520 2990 2 0 {name=l438 lab=VDD}
+C {lab_pin.sym} 520 3020 2 0 {name=l439 lab=VDD}
+C {lab_pin.sym} 520 3050 2 0 {name=l440 lab=R1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3020 0 0 {name=M109 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3020 0 0 {name=l441 lab=R1B}
+C {lab_pin.sym} 720 2990 2 0 {name=l442 lab=R1}
+C {lab_pin.sym} 720 3020 2 0 {name=l443 lab=VSS}
+C {lab_pin.sym} 720 3050 2 0 {name=l444 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 3220 0 0 {name=M110 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 3220 0 0 {name=l445 lab=CK}
+C {lab_pin.sym} -280 3190 2 0 {name=l446 lab=VDD}
+C {lab_pin.sym} -280 3220 2 0 {name=l447 lab=VDD}
+C {lab_pin.sym} -280 3250 2 0 {name=l448 lab=R2B}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 3220 0 0 {name=M111 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 3220 0 0 {name=l449 lab=R1}
+C {lab_pin.sym} -80 3190 2 0 {name=l450 lab=VDD}
+C {lab_pin.sym} -80 3220 2 0 {name=l451 lab=VDD}
+C {lab_pin.sym} -80 3250 2 0 {name=l452 lab=R2B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3220 0 0 {name=M112 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 3220 0 0 {name=l453 lab=R1}
+C {lab_pin.sym} 120 3190 2 0 {name=l454 lab=R2B}
+C {lab_pin.sym} 120 3220 2 0 {name=l455 lab=VSS}
+C {lab_pin.sym} 120 3250 2 0 {name=l456 lab=RX2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3220 0 0 {name=M113 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3220 0 0 {name=l457 lab=CK}
+C {lab_pin.sym} 320 3190 2 0 {name=l458 lab=RX2}
+C {lab_pin.sym} 320 3220 2 0 {name=l459 lab=VSS}
+C {lab_pin.sym} 320 3250 2 0 {name=l460 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3220 0 0 {name=M114 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 3220 0 0 {name=l461 lab=R2B}
+C {lab_pin.sym} 520 3190 2 0 {name=l462 lab=VDD}
+C {lab_pin.sym} 520 3220 2 0 {name=l463 lab=VDD}
+C {lab_pin.sym} 520 3250 2 0 {name=l464 lab=R2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3220 0 0 {name=M115 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3220 0 0 {name=l465 lab=R2B}
+C {lab_pin.sym} 720 3190 2 0 {name=l466 lab=R2}
+C {lab_pin.sym} 720 3220 2 0 {name=l467 lab=VSS}
+C {lab_pin.sym} 720 3250 2 0 {name=l468 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 3420 0 0 {name=M116 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 3420 0 0 {name=l469 lab=CK}
+C {lab_pin.sym} -280 3390 2 0 {name=l470 lab=VDD}
+C {lab_pin.sym} -280 3420 2 0 {name=l471 lab=VDD}
+C {lab_pin.sym} -280 3450 2 0 {name=l472 lab=R3B}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 3420 0 0 {name=M117 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 3420 0 0 {name=l473 lab=R2}
+C {lab_pin.sym} -80 3390 2 0 {name=l474 lab=VDD}
+C {lab_pin.sym} -80 3420 2 0 {name=l475 lab=VDD}
+C {lab_pin.sym} -80 3450 2 0 {name=l476 lab=R3B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3420 0 0 {name=M118 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 3420 0 0 {name=l477 lab=R2}
+C {lab_pin.sym} 120 3390 2 0 {name=l478 lab=R3B}
+C {lab_pin.sym} 120 3420 2 0 {name=l479 lab=VSS}
+C {lab_pin.sym} 120 3450 2 0 {name=l480 lab=RX3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3420 0 0 {name=M119 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3420 0 0 {name=l481 lab=CK}
+C {lab_pin.sym} 320 3390 2 0 {name=l482 lab=RX3}
+C {lab_pin.sym} 320 3420 2 0 {name=l483 lab=VSS}
+C {lab_pin.sym} 320 3450 2 0 {name=l484 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3420 0 0 {name=M120 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 3420 0 0 {name=l485 lab=R3B}
+C {lab_pin.sym} 520 3390 2 0 {name=l486 lab=VDD}
+C {lab_pin.sym} 520 3420 2 0 {name=l487 lab=VDD}
+C {lab_pin.sym} 520 3450 2 0 {name=l488 lab=RES}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3420 0 0 {name=M121 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3420 0 0 {name=l489 lab=R3B}
+C {lab_pin.sym} 720 3390 2 0 {name=l490 lab=RES}
+C {lab_pin.sym} 720 3420 2 0 {name=l491 lab=VSS}
+C {lab_pin.sym} 720 3450 2 0 {name=l492 lab=VSS}
