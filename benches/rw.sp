@@ -3,6 +3,10 @@
 .include ../spice/slice.spice
 .include rw_stimulus.spice
 
+* the latch regenerates on some 15 fF a side: at the default charge tolerance (10 fC) the step control
+* ignores those nodes, steps over the decision and can settle the latch the wrong way
+.options chgtol=1e-15
+
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vddwl vddwl 0 {vdd}

@@ -223,3 +223,13 @@ two different bitcells, and the model's Pelgrom figure took the old pass gate (4
 spread in place of 1.33 %). Every netlist now follows every leaf schematic, and the model's netlist reader
 refuses two different copies of one subcircuit.
 
+
+## Latch decided the wrong way in the rw bench
+
+Once the latch was cut from Cs, the rw bench at tt read every 1 in ECO as 0 (24 of 32), while the read
+bench and the same excerpt run at reltol 1e-4 read them right. The latch now regenerates on about 15 fF
+a side, and both of its nodes rise by some 0.3 V within a few picoseconds when the header turns on. At
+the default charge tolerance (10 fC) the step control takes no account of such small nodes, so the run
+stepped 123 ps across SAE's edge and Newton settled the latch in the other state. The rw bench now sets
+chgtol=1e-15, which gave the right value and the SAE-to-output delay of the reltol 1e-4 run within 1 ps,
+at 1.5 times the time points.
