@@ -4,10 +4,10 @@ probability from them, and the model's error against the read bench's reads of t
 Blocks: the cell alone on held lines (read current and its threshold sensitivities), the column (bitline
 capacitance by charge), the column with the sense core and the chain (timing, transfer gain, latch delay
 against SN split, from charges taken off BL or BLB during the wordline window), the core with SAE high at
-the latch's metastable point (.noise, transconductances, sense-node capacitance). Offset comes from the
-devices of the simulated netlist and the kit's mismatch coefficients. The transistors' access is the
-read bench's deck run to the end of its first four reads. With --blocks the read of the slice is left out
-(the model's long record).
+the latch's metastable point, its nodes cut from SN and SNB (.noise, transconductances, latch-node
+capacitance). Offset comes from the devices of the simulated netlist and the kit's mismatch coefficients.
+The transistors' FAST access is the read bench's deck, its FAST run cut after its first three reads. With
+--blocks the read of the slice is left out (the model's long record).
 """
 
 import math
@@ -27,15 +27,21 @@ sys.path.insert(0, str(ROOT / "model"))
 import readpath  # noqa: E402
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rhigh", "rppd", "rsil", "cparasitic"}
-SENSE_RUNS = (-1.0, -0.5, -0.25, 0.25, 0.5, 1.0)   # charges taken, in units of the cell's own charge; + from BL
+SENSE_RUNS = (-1.0, -0.25, 0.25, 1.0)   # charges taken, in units of the cell's own charge; + from BL
 RAMP = 20e-9                 # wordline ramp of the cell bench: slow enough for the cell to follow
 DELVTO_STEP = 5e-3           # threshold step for the cell's sensitivities, V
 CHARGE_STEP = 0.1            # bitline step for its capacitance, V
-HIGH = 8e-9                  # clock high of the sense runs: the latest ECO decision at ss is near 4.3 ns
+HIGH = 4.5e-9                # clock high of the timing runs: SAE comes near 3.4 ns after CLK in ECO at ss_hot
+LATCH_WAIT = 1.5e-9          # a charge run ends this long after SAE: the latch decides within 0.75 ns at ss_cold
+MAX_STEP = 50e-12            # longest step of the sense runs; the edges take shorter ones from the tolerances
+SHAPE_STEP = 50e-12          # points of the charge's shape: a finer grid adds breakpoints and steps, not charge
 NOISE_BAND = (1e8, 1e10)     # white part of the latch's input noise, above the flicker corner, Hz
-READ_BENCH_STOP = "2172n"    # the read bench's run; the model takes its first four reads, to 36.5 ns
-READ_STOP = "36.5n"
-READ_COUNT = 4
+LATCH_NODES = ("ln", "lnb")  # the latch's own nodes, cut from SN and SNB while SAE is high
+# the read bench's first reads: 6 ns of CLK high and 3 ns low from 2 ns; read 0 warms up, 1 and 2 read 0 and 1
+READ_START, READ_HIGH, READ_LOW = 2e-9, 6e-9, 3e-9
+READ_COUNT = 3
+READ_STOP = READ_START + (READ_COUNT - 1) * (READ_HIGH + READ_LOW) + READ_HIGH + 0.5e-9
+TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 SENSE_PROBES = ["v(clk)", "v(wlx)", "v(xfer)", "v(sae)", "v(q)", "v(qb)", "v(xcore.sn)", "v(xcore.snb)", "v(vtap)"]
 
 INCLUDES = """.include "{header}"
@@ -83,14 +89,13 @@ wrdata column.txt i(vbl)
 SENSE = """* model: sense path timing, transfer gain and latch delay against SN split
 {includes}
 .options reltol=1e-4 chgtol=1e-16
-.param qx=0 eco=0
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 vddwl vddwl 0 {{vdd}}
-vclk clks 0 pwl(0 0 1n 0 1.05n {{vdd}} {fall:.4e} {{vdd}} {fall_end:.4e} 0)
+vclk clks 0 pwl(0 0 1n 0 1.05n {{vdd}})
 rclk clks clk 1k
-veco ecos 0 {{eco*vdd}}
+veco ecos 0 0
 reco ecos eco 1k
 vlow lows 0 0
 rwe lows we 1k
@@ -109,9 +114,10 @@ xw2 vdd vdd wlx vdd 0 bitcell
 xw3 vdd vdd wlx vdd 0 bitcell
 xlq q vddl 0 fo4
 xlqb qb vddl 0 fo4
-* the charge is taken with the cell's own timing: the shape of its current as the wordline rises and falls
-ibl bl 0 pwl({pulse_bl})
-iblb blb 0 pwl({pulse_blb})
+* the charge is taken with the cell's own timing: the shape of its current as the wordline rises and falls;
+* ECO and the charge are set by alter before each run
+ibl bl 0 pwl(0 0 1n 0)
+iblb blb 0 pwl(0 0 1n 0)
 .ic {zeros}
 .control
 set wr_singlescale
@@ -122,7 +128,7 @@ save {probes}
 .end
 """
 
-NOISE = """* model: latch at its metastable point, SAE high, sense nodes isolated; noise, gm, sense-node capacitance
+NOISE = """* model: latch at its metastable point, SAE high, cut from SN and SNB; noise, gm, latch-node capacitance
 {includes}
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
@@ -133,20 +139,19 @@ veco eco 0 0
 xcore vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 vdd vdd rst xfer sae eco q qb vb vtap vdd vddb 0 sense_core
 xlq q vdd 0 fo4
 xlqb qb vdd 0 fo4
-iin xcore.sn xcore.snb dc 0 ac 1
+iin {ln} {lnb} dc 0 ac 1
 .control
 op
-print v(xcore.sn) v(xcore.snb)
+print v({ln}) v({lnb})
 {gm}
-noise v(xcore.sn,xcore.snb) iin dec 10 {low:.3e} {high:.3e}
+noise v({ln},{lnb}) iin dec 10 {low:.3e} {high:.3e}
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum
-alter vsae dc=0
-op
+* the capacitance from the admittance's imaginary part: the real part is the latch's negative conductance
 ac lin 1 1e8 1e8
-let side = 2 / (2 * pi * 1e8 * mag(v(xcore.sn) - v(xcore.snb)))
+let side = -2 * imag(1 / (v({ln}) - v({lnb}))) / (2 * pi * 1e8)
 print side
 .endc
 .end
@@ -281,24 +286,42 @@ def charge_capacitance(time, current, start, stop, step):
     return capacitance
 
 
-def pulse(times, shape, sign):
-    """PWL text of the charge source: qx times the shape (1/s) on one line, for the sign of qx."""
-    level = "max(qx,0)" if sign > 0 else "max(-qx,0)"
-    return " ".join(f"{t:.5e} {{{level}*{value:.6e}}}" for t, value in zip(times, shape))
+def pulse(times, values):
+    """ngspice vector of a PWL source: values at times."""
+    return "[ " + " ".join(f"{t:.5e} {value:.6e}" for t, value in zip(times, values)) + " ]"
 
 
-def sense_runs(env, runs, tag, shape=None):
-    """Waves of sense runs [(eco, charge)], each as a dict of its probes; shape is (times, 1/s) of the charge."""
-    times, values = shape if shape else ([0.0, 1e-9], [0.0, 0.0])
+def sense_runs(env, runs, tag):
+    """Waves of sense runs in one deck, each as a dict of its probes; runs are (eco, charge in C, + from BL, its
+    shape as (times, 1/s) or None, end of the run in s). ECO and the charge change by alter, which keeps the
+    deck's parse."""
     lines = []
-    for index, (eco, charge) in enumerate(runs):
-        lines += [f"alterparam eco={eco}", f"alterparam qx={charge:.6e}", "reset",
-                  f"tran 10p {1e-9 + HIGH + 0.2e-9:.4e} 0 10p", f"wrdata {tag}_{index}.txt {' '.join(SENSE_PROBES)}"]
-    text = SENSE.format(includes=env["includes"], fall=1.05e-9 + HIGH, fall_end=1.1e-9 + HIGH, held=env["held"],
-                        zeros=env["zeros"], probes=" ".join(SENSE_PROBES), runs="\n".join(lines),
-                        pulse_bl=pulse(times, values, 1), pulse_blb=pulse(times, values, -1))
+    for index, (eco, charge, shape, stop) in enumerate(runs):
+        if charge and not shape:
+            raise measure.MeasureError(f"{tag}: a charge with no shape")
+        times, values = shape if shape else (np.array([0.0, 1e-9]), np.zeros(2))
+        lines += [f"alter veco dc={eco * env['vdd']:.6g}",
+                  f"alter @ibl[pwl] = {pulse(times, max(charge, 0.0) * values)}",
+                  f"alter @iblb[pwl] = {pulse(times, max(-charge, 0.0) * values)}",
+                  f"tran 10p {stop:.4e} 0 {MAX_STEP:.4e}", f"wrdata {tag}_{index}.txt {' '.join(SENSE_PROBES)}"]
+    text = SENSE.format(includes=env["includes"], held=env["held"], zeros=env["zeros"],
+                        probes=" ".join(SENSE_PROBES), runs="\n".join(lines))
     spice(env["folder"], tag, text)
     return [measure.load(env["folder"] / f"{tag}_{index}.txt", SENSE_PROBES) for index in range(len(runs))]
+
+
+def charge_shape(time, wordline, curve, start, stop):
+    """(times, 1/s): the cell's current as the wordline moves, from start to stop (XFER's fall), as a shape of
+    unit area on SHAPE_STEP points, from the last zero before the current to the first zero after it."""
+    grid = np.arange(start, stop + SHAPE_STEP / 2, SHAPE_STEP)
+    values = np.interp(np.interp(grid, time, wordline), *curve, left=0.0)
+    values[-1] = 0.0
+    inside = np.nonzero(values > 0)[0]
+    if not len(inside):
+        raise measure.MeasureError("the cell draws no current while the wordline is up")
+    keep = slice(max(inside[0] - 1, 0), inside[-1] + 2)
+    grid, values = grid[keep], values[keep]
+    return grid, values / np.trapezoid(values, grid)
 
 
 def timing(wave, vdd):
@@ -353,54 +376,73 @@ def fit_latch(points, vdd):
     return float(t_latch0), float(tau)
 
 
-def sense(env, eco, curve, i_cell, c_bl):
-    """Mode figures, from one timing run and runs with charges of the cell's own size and around it."""
+def sense(env, curve, i_cell, c_bl):
+    """{"fast": (Mode, extras), "eco": ...}: a timing run a mode with no charge, then runs with charges of the
+    cell's own size and under it, each ending LATCH_WAIT after its mode's SAE."""
     vdd = env["vdd"]
-    tag = "eco" if eco else "fast"
-    probe = sense_runs(env, [(eco, 0.0)], f"{tag}_timing")[0]
-    base = timing(probe, vdd)
-    time = probe["time"]
-    stop = base["clock"] + base["xfer_off"]
-    t_read = readpath.read_window(time, probe["v(wlx)"], *curve, i_cell, base["clock"], stop)
-    # the cell's current as the wordline moves, as a shape of unit area up to XFER's fall, on 10 ps steps
-    grid = np.arange(base["clock"], stop + 10e-12, 10e-12)
-    shape = np.interp(np.interp(grid, time, probe["v(wlx)"]), *curve, left=0.0) / (i_cell * t_read)
-    shape[-1] = 0.0
-    charge_cell = i_cell * t_read
-    runs = [(eco, share * charge_cell) for share in SENSE_RUNS]
-    found = [timing(wave, vdd) for wave in sense_runs(env, runs, tag, (grid, shape))]
-    swing = vdd - base["vtap"]
-    print(f"{tag}: WL {base['wl_on'] * 1e9:.3f} to {base['wl_off'] * 1e9:.3f} ns, XFER {base['xfer_on'] * 1e9:.3f} to "
-          f"{base['xfer_off'] * 1e9:.3f} ns, SAE {base['sae'] * 1e9:.3f} ns after CLK; cell window {t_read * 1e12:.1f} ps; "
-          f"transfer swing {swing * 1e3:.1f} mV")
-    points, delays = [], []
-    for (_, charge), result in zip(runs, found):
-        expected = 0 if charge > 0 else 1
-        if result["decision"] is None or result["decision"][0] != expected:
-            raise measure.MeasureError(f"{tag}: charge {charge * 1e15:.3g} fC was not read as {expected}")
-        delay = result["decision"][1] - (result["clock"] + result["sae"])
-        points.append((-charge / c_bl, result["split"]))
-        delays.append((result["split"], delay))
-        print(f"{tag}: charge {charge * 1e15:7.3f} fC, line {charge / c_bl * 1e3:7.2f} mV, "
-              f"SN split {result['split'] * 1e3:7.2f} mV, SAE to output {delay * 1e12:6.1f} ps")
-    gain, split_offset = transfer_gain(points, swing)
-    t_latch0, tau = fit_latch(delays, vdd)
-    mode = readpath.Mode(t_sae=base["sae"], t_read=t_read, gain=gain, split_offset=split_offset,
-                         swing=swing, t_latch0=t_latch0, tau=tau)
-    extra = {"common": base["common"], "t_wl_on": base["wl_on"], "t_wl": base["wl_off"] - base["wl_on"]}
-    return mode, extra
+    probes = sense_runs(env, [(eco, 0.0, None, 1e-9 + HIGH) for eco in (0, 1)], "timing")
+    bases, windows, charges, runs = [], [], [], []
+    for eco, probe in enumerate(probes):
+        base = timing(probe, vdd)
+        stop = base["clock"] + base["xfer_off"]
+        t_read = readpath.read_window(probe["time"], probe["v(wlx)"], *curve, i_cell, base["clock"], stop)
+        shape = charge_shape(probe["time"], probe["v(wlx)"], curve, base["clock"], stop)
+        taken = [share * i_cell * t_read for share in SENSE_RUNS]
+        runs += [(eco, charge, shape, base["clock"] + base["sae"] + LATCH_WAIT) for charge in taken]
+        bases.append(base)
+        windows.append(t_read)
+        charges.append(taken)
+    waves = sense_runs(env, runs, "charges")
+    modes = {}
+    for eco, (tag, base, t_read, taken) in enumerate(zip(("fast", "eco"), bases, windows, charges)):
+        found = [timing(wave, vdd) for wave in waves[eco * len(SENSE_RUNS):(eco + 1) * len(SENSE_RUNS)]]
+        swing = vdd - base["vtap"]
+        print(f"{tag}: WL {base['wl_on'] * 1e9:.3f} to {base['wl_off'] * 1e9:.3f} ns, XFER {base['xfer_on'] * 1e9:.3f} "
+              f"to {base['xfer_off'] * 1e9:.3f} ns, SAE {base['sae'] * 1e9:.3f} ns after CLK; cell window "
+              f"{t_read * 1e12:.1f} ps; transfer swing {swing * 1e3:.1f} mV")
+        points, delays = [], []
+        for charge, result in zip(taken, found):
+            expected = 0 if charge > 0 else 1
+            if result["decision"] is None or result["decision"][0] != expected:
+                raise measure.MeasureError(f"{tag}: charge {charge * 1e15:.3g} fC was not read as {expected}")
+            delay = result["decision"][1] - (result["clock"] + result["sae"])
+            points.append((-charge / c_bl, result["split"]))
+            delays.append((result["split"], delay))
+            print(f"{tag}: charge {charge * 1e15:7.3f} fC, line {charge / c_bl * 1e3:7.2f} mV, "
+                  f"SN split {result['split'] * 1e3:7.2f} mV, SAE to output {delay * 1e12:6.1f} ps")
+        gain, split_offset = transfer_gain(points, swing)
+        t_latch0, tau = fit_latch(delays, vdd)
+        mode = readpath.Mode(t_sae=base["sae"], t_read=t_read, gain=gain, split_offset=split_offset,
+                             swing=swing, t_latch0=t_latch0, tau=tau)
+        modes[tag] = mode, {"common": base["common"], "t_wl_on": base["wl_on"], "t_wl": base["wl_off"] - base["wl_on"]}
+    return modes
 
 
-def latch_devices(devices):
-    """{side: {kind: [devices]}} of the latch pairs (gate on the other sense node, a channel end on this one)
-    and the transfer pair (pmos with its gate on VB), and the Cs (cap_cmim on a sense node)."""
+def latch_nodes(devices):
+    """(LN, LNB) as the netlist names them: xcore.xlat.ln in the schematic, xcore.xlat_ln in the extracted core,
+    whose latch is flattened."""
+    nets = {net for device in devices for net in device.nets}
+    found = []
+    for node in LATCH_NODES:
+        names = sorted(net for net in nets if re.fullmatch(rf"(.+\.)?xlat[._]{node}", net))
+        if len(names) != 1:
+            raise measure.MeasureError(f"sense core: {len(names)} nets for the latch's node {node.upper()}"
+                                       f"{': ' + ', '.join(names) if names else ''}")
+        found.append(names[0])
+    return tuple(found)
+
+
+def latch_devices(devices, nodes):
+    """{(part, side, kind): [devices]} of the latch pairs (gate on the other latch node, a channel end on this
+    one; nodes is (LN, LNB)), the transfer pair (pmos with its gate on VB and a channel end on a read line) and
+    the Cs (cap_cmim on SN or SNB)."""
     groups = {}
     for device in devices:
         if device.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             drain, gate, source = device.nets[:3]
             kind = device.model[-4:]
-            for side, other in (("sn", "snb"), ("snb", "sn")):
-                if gate.endswith("." + other) and (drain.endswith("." + side) or source.endswith("." + side)):
+            for side, node, other in (("ln", *nodes), ("lnb", *nodes[::-1])):
+                if gate == other and node in (drain, source):
                     groups.setdefault(("latch", side, kind), []).append(device)
             # the generator's replica has its gate on VB too, but no channel end on a read line
             for side, line in (("sn", ".rdl"), ("snb", ".rdlb")):
@@ -410,24 +452,27 @@ def latch_devices(devices):
             for side in ("sn", "snb"):
                 if device.nets[0].endswith("." + side) or device.nets[1].endswith("." + side):
                     groups.setdefault(("cs", side, "cmim"), []).append(device)
-    wanted = [(part, side, kind) for part, kinds in (("latch", ("nmos", "pmos")), ("transfer", ("pmos",)), ("cs", ("cmim",)))
-              for side in ("sn", "snb") for kind in kinds]
+    wanted = [(part, side, kind) for part, sides, kinds in (("latch", ("ln", "lnb"), ("nmos", "pmos")),
+                                                            ("transfer", ("sn", "snb"), ("pmos",)),
+                                                            ("cs", ("sn", "snb"), ("cmim",)))
+              for side in sides for kind in kinds]
     missing = [" ".join(key) for key in wanted if key not in groups]
     if missing:
         raise measure.MeasureError(f"sense core: no devices found for {', '.join(missing)}")
     return groups
 
 
-def noise(env, groups):
-    """(input noise current density in A^2/Hz, {device name: gm}, sense-node capacitance a side in F, metastable
-    SN voltage in V)."""
+def noise(env, groups, nodes):
+    """(input noise current density in A^2/Hz, {device name: gm}, latch-node capacitance a side in F, metastable
+    LN voltage in V), with SAE high, so that the latch is cut from SN and SNB; nodes is (LN, LNB)."""
     devices = {d.name: d for key, found in groups.items() if key[0] == "latch" for d in found}
     gm_lines = [f"print {spice_name(device)}[gm]" for device in devices.values()]
-    text = NOISE.format(includes=env["includes"], gm="\n".join(gm_lines), low=NOISE_BAND[0] / 10, high=NOISE_BAND[1] * 10)
+    text = NOISE.format(includes=env["includes"], gm="\n".join(gm_lines), low=NOISE_BAND[0] / 10,
+                        high=NOISE_BAND[1] * 10, ln=nodes[0], lnb=nodes[1])
     output = spice(env["folder"], "noise", text)
-    sn, snb = printed(output, "v(xcore.sn)"), printed(output, "v(xcore.snb)")
-    if abs(sn - snb) > 1e-3:
-        raise measure.MeasureError(f"noise: the latch is not at its metastable point (SN - SNB = {(sn - snb) * 1e3:.3g} mV)")
+    ln, lnb = printed(output, f"v({nodes[0]})"), printed(output, f"v({nodes[1]})")
+    if abs(ln - lnb) > 1e-3:
+        raise measure.MeasureError(f"noise: the latch is not at its metastable point (LN - LNB = {(ln - lnb) * 1e3:.3g} mV)")
     gm = {name: printed(output, f"{spice_name(device)}[gm]") for name, device in devices.items()}
     wave = measure.load(env["folder"] / "noise.txt", ["inoise_spectrum"], "frequency")
     band = (wave["frequency"] >= NOISE_BAND[0]) & (wave["frequency"] <= NOISE_BAND[1])
@@ -435,7 +480,9 @@ def noise(env, groups):
         raise measure.MeasureError("noise: too few points in the white band")
     density = float(np.mean(wave["inoise_spectrum"][band] ** 2))
     side = printed(output, "side")
-    return density, gm, side, sn
+    if side <= 0:
+        raise measure.MeasureError(f"noise: latch-node capacitance {side * 1e15:.3g} fF")
+    return density, gm, side, ln
 
 
 def offset(groups, gm, coefficients, gain, common):
@@ -444,7 +491,7 @@ def offset(groups, gm, coefficients, gain, common):
         return readpath.pelgrom(coefficients[kind, "delvto"], sum(netlist.area(d) for d in found))
 
     transfer = max(sigma("pmos", groups["transfer", side, "pmos"]) for side in ("sn", "snb"))
-    sides = [(sum(gm[d.name] for d in groups["latch", "sn", kind]), sigma(kind, groups["latch", "sn", kind]))
+    sides = [(sum(gm[d.name] for d in groups["latch", "ln", kind]), sigma(kind, groups["latch", "ln", kind]))
              for kind in ("nmos", "pmos")]
     latch = readpath.latch_offset(sides)
     cs_area = min(sum(netlist.area(d) for d in groups["cs", side, "cmim"]) for side in ("sn", "snb"))
@@ -453,33 +500,45 @@ def offset(groups, gm, coefficients, gain, common):
     return total, {"transfer": transfer, "latch": latch, "cs": cs}
 
 
-def transistors(env):
-    """(FAST access, ECO access) of the slice from the read bench's deck, run here up to the end of its first
-    group of reads (four reads of 0 and 1 with 6 ns of CLK high and 3 ns of CLK low, each after a previous
-    read); None for a mode in which a read failed."""
-    deck = (ROOT / "benches" / "read.sp").read_text().splitlines()
-    body = [line for line in deck[1:] if not line.strip().lower().startswith(".include")]
-    runs = [index for index, line in enumerate(body) if line.split()[:3] == ["tran", "5n", READ_BENCH_STOP]]
+def first_reads_deck(text):
+    """The read bench's deck (text) cut to its FAST run's first reads: of its two runs (tran STEP STOP, one a
+    mode) the first ends at READ_STOP, and what follows its wrdata of read_fast.txt, up to .endc, is left out."""
+    lines = [line for line in text.splitlines()[1:] if not line.strip().lower().startswith(".include")]
+    runs = [index for index, line in enumerate(lines) if TRAN.match(line)]
     if len(runs) != 2:
-        raise measure.MeasureError(f"benches/read.sp: {len(runs)} runs of tran 5n {READ_BENCH_STOP}, not one a mode")
-    for index in runs:
-        body[index] = f"tran 5n {READ_STOP}"
-    text = "* model: the read bench's first reads\n" + env["includes"] + "\n".join(body) + "\n"
-    spice(env["folder"], "read", text)
-    return [first_reads(env["folder"] / name, env["vdd"]) for name in ("read_fast.txt", "read_eco.txt")]
+        raise measure.MeasureError(f"benches/read.sp: {len(runs)} lines of tran STEP STOP, not one a mode")
+    writes = [index for index in range(runs[0] + 1, runs[1]) if lines[index].lower().split()[:2] == ["wrdata", "read_fast.txt"]]
+    ends = [index for index in range(runs[1] + 1, len(lines)) if lines[index].strip().lower() == ".endc"]
+    if not writes or not ends:
+        raise measure.MeasureError("benches/read.sp: no wrdata of read_fast.txt between its two runs, or no .endc after them")
+    lines[runs[0]] = f"tran {TRAN.match(lines[runs[0]]).group(1)} {READ_STOP * 1e9:.4g}n"
+    return lines[:writes[0] + 1] + lines[ends[0]:]
+
+
+def transistors(env):
+    """FAST access of the slice from the read bench's deck, run to the end of its read 2, or None when one of
+    its reads 0 to 2 failed."""
+    body = first_reads_deck((ROOT / "benches" / "read.sp").read_text())
+    spice(env["folder"], "read", "* model: the read bench's first reads\n" + env["includes"] + "\n".join(body) + "\n")
+    return first_reads(env["folder"] / "read_fast.txt", env["vdd"])
 
 
 def first_reads(path, vdd):
-    """The longest access of the reads in a read bench wave file, or None when one failed or the run does not
-    hold the reads of the bench's first group."""
+    """The longer access of reads 1 and 2 in a read bench wave file (read 0 warms up), or None when one of reads
+    0 to 2 failed; a run whose CLK does not hold those reads on their schedule fails."""
     wave = measure.load(path, ["v(clk)", "v(q)", "v(qb)", "v(expq)"])
     found = measure.reads(wave, vdd)
-    if len(found) != READ_COUNT:
-        raise measure.MeasureError(f"{path.name}: {len(found)} reads, not {READ_COUNT}")
+    period = READ_HIGH + READ_LOW
+    schedule = [(READ_START + k * period, READ_START + k * period + READ_HIGH) for k in range(READ_COUNT)]
+    phases = [(rise, fall) for rise, fall, *_ in found]
+    if len(phases) != READ_COUNT or np.abs(np.subtract(phases, schedule)).max() > 0.1e-9:
+        seen = ", ".join(f"{rise * 1e9:.2f} to {fall * 1e9:.2f}" for rise, fall in phases)
+        raise measure.MeasureError(f"{path.name}: CLK high {seen or 'never'} ns, not {READ_COUNT} times "
+                                   f"{READ_HIGH * 1e9:g} ns every {period * 1e9:g} ns from {READ_START * 1e9:g} ns")
     failed = [index for index, (*_, access) in enumerate(found) if access is None]
     for index in failed:
         print(f"{path.name}: read {index} failed or gave the wrong value")
-    return None if failed else max(access for *_, access in found)
+    return None if failed else max(access for *_, access in found[1:])
 
 
 def environment():
@@ -504,11 +563,13 @@ def main():
 
     curve, i_cell, sigma_cell = cell(env, netlist.flatten(env["netlist"], "bitcell", KIT_DEVICES, "xcell."), coefficients)
     c_bl = column(env)
-    fast, extra_fast = sense(env, 0, curve, i_cell, c_bl)
-    eco, extra_eco = sense(env, 1, curve, i_cell, c_bl)
+    modes = sense(env, curve, i_cell, c_bl)
+    (fast, extra_fast), (eco, extra_eco) = modes["fast"], modes["eco"]
 
-    groups = latch_devices(netlist.flatten(env["netlist"], "sense_core", KIT_DEVICES, "xcore."))
-    density, gm, c_side, metastable = noise(env, groups)
+    core = netlist.flatten(env["netlist"], "sense_core", KIT_DEVICES, "xcore.")
+    nodes = latch_nodes(core)
+    groups = latch_devices(core, nodes)
+    density, gm, c_side, metastable = noise(env, groups, nodes)
     sigma_offset, parts = offset(groups, gm, coefficients, fast.gain, extra_fast["common"])
     sigma_noise = readpath.noise_sigma(density, fast.tau, c_side, fast.gain)
 
@@ -549,12 +610,12 @@ def main():
     if blocks_only:
         return
     # a read that fails on transistors leaves its error unprinted, so model_fast fails with no value
-    for name, model_time, read_time in zip(("fast", "eco"), (t_fast, t_eco), transistors(env)):
-        if read_time is None:
-            print(f"the read bench's deck: a {name.upper()} read failed, so err_{name}_pct has no value")
-            continue
-        measure.emit(f"t_read_{name}_ns", read_time * 1e9)
-        measure.emit(f"err_{name}_pct", 100 * abs(model_time - read_time) / read_time)
+    read_time = transistors(env)
+    if read_time is None:
+        print("the read bench's deck: a FAST read failed, so err_fast_pct has no value")
+        return
+    measure.emit("t_read_fast_ns", read_time * 1e9)
+    measure.emit("err_fast_pct", 100 * abs(t_fast - read_time) / read_time)
 
 
 if __name__ == "__main__":

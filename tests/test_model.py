@@ -11,6 +11,7 @@ import measure
 import model
 import netlist
 import waves
+from conftest import ROOT
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import readpath  # noqa: E402
@@ -196,19 +197,51 @@ def test_kit_mismatch_coefficients(tmp_path):
 def test_sense_core_devices_from_a_hierarchical_netlist():
     text = (CASES / "sense_devices.spice").read_text()
     devices = netlist.flatten(text, "core", model.KIT_DEVICES, "xcore.")
-    groups = model.latch_devices(devices)
-    assert [d.name for d in groups["latch", "sn", "nmos"]] == ["xcore.xlat.xm6"]
-    assert [d.name for d in groups["latch", "snb", "pmos"]] == ["xcore.xlat.xm5"]
+    nodes = model.latch_nodes(devices)
+    assert nodes == ("xcore.xlat.ln", "xcore.xlat.lnb")
+    groups = model.latch_devices(devices, nodes)
+    # the pairs sit on the latch's own nodes; the switches to SN and the output nand are no part of them
+    assert [d.name for d in groups["latch", "ln", "nmos"]] == ["xcore.xlat.xm6"]
+    assert [d.name for d in groups["latch", "lnb", "pmos"]] == ["xcore.xlat.xm5"]
     # the generator's replica has its gate on VB but is no part of the transfer pair
     assert [d.name for d in groups["transfer", "sn", "pmos"]] == ["xcore.xpre.xm1"]
     assert netlist.area(groups["cs", "snb", "cmim"][0]) == pytest.approx(4.4e-6 * 4.4e-6)
-    assert model.spice_name(groups["latch", "sn", "nmos"][0]) == "@n.xcore.xlat.xm6.nsg13_lv_nmos"
+    assert model.spice_name(groups["latch", "ln", "nmos"][0]) == "@n.xcore.xlat.xm6.nsg13_lv_nmos"
+
+
+def test_sense_core_devices_from_an_extracted_netlist():
+    text = (CASES / "sense_devices.spice").read_text()
+    devices = netlist.flatten(text, "core_extracted", model.KIT_DEVICES, "xcore.")
+    nodes = model.latch_nodes(devices)
+    assert nodes == ("xcore.xlat_ln", "xcore.xlat_lnb")
+    groups = model.latch_devices(devices, nodes)
+    assert [d.name for d in groups["latch", "ln", "pmos"]] == ["xcore.xm3"]
+    assert [d.name for d in groups["latch", "lnb", "nmos"]] == ["xcore.xm6"]
+    assert [d.name for d in groups["transfer", "snb", "pmos"]] == ["xcore.xm2"]
+    assert [d.name for d in groups["cs", "sn", "cmim"]] == ["xcore.xc1"]
+
+
+def test_latch_nodes_missing_or_in_both_forms_fail():
+    text = (CASES / "sense_devices.spice").read_text()
+    renamed = text.replace("LNB", "LOUT")
+    with pytest.raises(measure.MeasureError, match="0 nets for the latch's node LNB"):
+        model.latch_nodes(netlist.flatten(renamed, "core", model.KIT_DEVICES, "xcore."))
+    both = netlist.flatten(text, "core", model.KIT_DEVICES, "xcore.") + \
+        netlist.flatten(text, "core_extracted", model.KIT_DEVICES, "xcore.")
+    with pytest.raises(measure.MeasureError, match="2 nets for the latch's node LN: xcore.xlat.ln, xcore.xlat_ln"):
+        model.latch_nodes(both)
 
 
 def test_sense_core_without_a_latch_fails():
-    text = (CASES / "sense_devices.spice").read_text().replace("XM6 SN SNB TAIL", "XM6 SN SAE TAIL")
-    with pytest.raises(measure.MeasureError):
-        model.latch_devices(netlist.flatten(text, "core", model.KIT_DEVICES, "xcore."))
+    text = (CASES / "sense_devices.spice").read_text().replace("XM6 LN LNB TAIL", "XM6 LN SAE TAIL")
+    devices = netlist.flatten(text, "core", model.KIT_DEVICES, "xcore.")
+    with pytest.raises(measure.MeasureError, match="latch ln nmos"):
+        model.latch_devices(devices, model.latch_nodes(devices))
+    # a latch still on SN and SNB is not found on LN and LNB
+    text = (CASES / "sense_devices.spice").read_text()
+    devices = netlist.flatten(text, "core", model.KIT_DEVICES, "xcore.")
+    with pytest.raises(measure.MeasureError, match="latch ln nmos, latch ln pmos, latch lnb nmos, latch lnb pmos"):
+        model.latch_devices(devices, ("xcore.sn", "xcore.snb"))
     with pytest.raises(measure.MeasureError):
         netlist.flatten(text.replace(".subckt latch", ".subckt latch2"), "core", model.KIT_DEVICES, "xcore.")
 
@@ -278,18 +311,106 @@ def test_a_stale_copy_of_a_leaf_fails():
         netlist.flatten(text + cell.replace("l=0.13u", "l=1.3u", 1), "bitcell", model.KIT_DEVICES, "xcell.")
 
 
-def test_first_reads_take_the_longest_and_refuse_a_failed_one(tmp_path):
-    from test_benches import read_wave
-    access = [1.5e-9, 1.7e-9, 1.6e-9, 1.55e-9] + [1.5e-9] * 6
-    wave = read_wave(access=access)
-    cut = wave["time"] <= 36.5e-9
-    waves.write(tmp_path / "read_fast.txt", {name: np.asarray(column)[cut] for name, column in wave.items()})
+def first_reads_wave(access, answers=None, rises=(2e-9, 11e-9, 20e-9), high=6e-9, stop=26.5e-9):
+    """The read bench's first reads as model.transistors cuts them: read k from rises[k] for high, reading
+    1 - k % 2 and answering answers[k] (None: no output) after access[k]."""
+    answers = [1 - k % 2 for k in range(len(rises))] if answers is None else answers
+    time = np.arange(0, stop, 10e-12)
+    clock, q, qb, expq = (np.zeros_like(time) for _ in range(4))
+    for k, rise in enumerate(rises):
+        clock += waves.pulse(time, rise - 25e-12, rise + high - 25e-12, 0, VDD)
+        expq += waves.pulse(time, rise - 0.1e-9, rise + high + 1e-9, 0, VDD * (1 - k % 2))
+        if answers[k] is not None:
+            out = q if answers[k] else qb
+            out += waves.pulse(time, rise + access[k] - 25e-12, rise + high, 0, VDD)
+    return {"time": time, "v(clk)": clock, "v(q)": q, "v(qb)": qb, "v(expq)": expq}
+
+
+@pytest.mark.parametrize("access", [(1.5e-9, 1.6e-9, 1.7e-9), (1.5e-9, 1.7e-9, 1.6e-9)])
+def test_first_reads_take_the_longer_of_reads_1_and_2(access, tmp_path):
+    waves.write(tmp_path / "read_fast.txt", first_reads_wave(access))
     assert model.first_reads(tmp_path / "read_fast.txt", VDD) == pytest.approx(1.7e-9, abs=20e-12)
-    answers = [1 - k % 2 for k in range(10)]
-    answers[2] = None
-    wave = read_wave(access=access, answers=answers)
-    waves.write(tmp_path / "read_eco.txt", {name: np.asarray(column)[cut] for name, column in wave.items()})
-    assert model.first_reads(tmp_path / "read_eco.txt", VDD) is None
-    waves.write(tmp_path / "short.txt", {name: np.asarray(column)[wave["time"] <= 20e-9] for name, column in wave.items()})
-    with pytest.raises(measure.MeasureError, match="reads, not 4"):
+    # read 0 warms up: a slower read 0 does not count
+    waves.write(tmp_path / "read_fast.txt", first_reads_wave((2.5e-9, *access[1:])))
+    assert model.first_reads(tmp_path / "read_fast.txt", VDD) == pytest.approx(1.7e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("failed", [0, 1, 2])
+def test_first_reads_refuse_a_failed_or_wrong_read(failed, tmp_path):
+    answers = [1, 0, 1]
+    answers[failed] = None
+    waves.write(tmp_path / "read_fast.txt", first_reads_wave((1.5e-9,) * 3, answers))
+    assert model.first_reads(tmp_path / "read_fast.txt", VDD) is None
+    answers[failed] = failed % 2
+    waves.write(tmp_path / "read_fast.txt", first_reads_wave((1.5e-9,) * 3, answers))
+    assert model.first_reads(tmp_path / "read_fast.txt", VDD) is None
+
+
+def test_first_reads_refuse_another_schedule_or_a_garbled_file(tmp_path):
+    waves.write(tmp_path / "short.txt", first_reads_wave((1.5e-9,) * 3, stop=20e-9))
+    with pytest.raises(measure.MeasureError, match="not 3 times 6 ns every 9 ns from 2 ns"):
         model.first_reads(tmp_path / "short.txt", VDD)
+    waves.write(tmp_path / "moved.txt", first_reads_wave((1.5e-9,) * 3, rises=(2e-9, 10e-9, 18e-9)))
+    with pytest.raises(measure.MeasureError, match="CLK high 2.00 to 8.00, 10.00 to 16.00"):
+        model.first_reads(tmp_path / "moved.txt", VDD)
+    waves.write(tmp_path / "longer.txt", first_reads_wave((1.5e-9,) * 3, high=5e-9))
+    with pytest.raises(measure.MeasureError):
+        model.first_reads(tmp_path / "longer.txt", VDD)
+    wave = first_reads_wave((1.5e-9,) * 3)
+    del wave["v(expq)"]
+    waves.write(tmp_path / "noexp.txt", wave)
+    with pytest.raises(measure.MeasureError, match="v\\(expq\\)"):
+        model.first_reads(tmp_path / "noexp.txt", VDD)
+    (tmp_path / "garbled.txt").write_text("time v(clk) v(q) v(qb) v(expq)\n0 0 0 0 x\n")
+    with pytest.raises(measure.MeasureError):
+        model.first_reads(tmp_path / "garbled.txt", VDD)
+
+
+def test_read_deck_cut_to_the_first_reads_of_fast():
+    text = (CASES / "read_deck.sp").read_text()
+    lines = model.first_reads_deck(text)
+    assert not any(line.lstrip().lower().startswith(".include") for line in lines)
+    runs = [line for line in lines if model.TRAN.match(line)]
+    assert runs == ["tran 2n 26.5n"]
+    control = lines[lines.index(".control"):]
+    assert control == [".control", "save $probes", "tran 2n 26.5n", "set wr_singlescale",
+                       "wrdata read_fast.txt $probes", ".endc", ".end"]
+
+
+def test_read_deck_of_another_shape_fails():
+    text = (CASES / "read_deck.sp").read_text()
+    for broken, message in ((text.replace("tran 2n 4071n\nwrdata read_eco", "wrdata read_eco"), "1 lines of tran"),
+                            (text.replace("alterparam eco=1", "tran 1n 5n"), "3 lines of tran"),
+                            (text.replace("wrdata read_fast.txt", "wrdata fast.txt"), "no wrdata of read_fast.txt"),
+                            (text.replace(".endc", "* end"), "no .endc")):
+        with pytest.raises(measure.MeasureError, match=message):
+            model.first_reads_deck(broken)
+
+
+def test_the_read_bench_deck_has_the_shape_the_model_cuts():
+    lines = model.first_reads_deck((ROOT / "benches" / "read.sp").read_text())
+    assert sum(bool(model.TRAN.match(line)) for line in lines) == 1
+    assert any(line.split()[:2] == ["wrdata", "read_fast.txt"] for line in lines)
+
+
+def test_charge_shape_has_unit_area_and_keeps_one_zero_each_side():
+    # WL rises at 1.2 ns and falls at 1.6 ns in 50 ps; the cell conducts above 0.4 V, from 1.217 ns to 1.633 ns;
+    # XFER falls at 2.0 ns
+    time = np.arange(0, 3e-9, 5e-12)
+    wordline = waves.pulse(time, 1.2e-9, 1.6e-9, 0, VDD)
+    curve = (np.array([0.0, 0.4, VDD]), np.array([0.0, 0.0, 40e-6]))
+    times, values = model.charge_shape(time, wordline, curve, 1.0e-9, 2.0e-9)
+    assert np.trapezoid(values, times) == pytest.approx(1.0, rel=1e-9)
+    assert np.diff(times) == pytest.approx(model.SHAPE_STEP)
+    assert values[0] == 0 and values[-1] == 0 and np.all(values[1:-1] > 0)
+    assert times[0] < 1.217e-9 < times[1] and times[-2] < 1.633e-9 < times[-1]
+    # XFER falling while the wordline is up cuts the shape there
+    times, values = model.charge_shape(time, wordline, curve, 1.0e-9, 1.4e-9)
+    assert times[-1] == pytest.approx(1.4e-9) and values[-1] == 0
+    with pytest.raises(measure.MeasureError):
+        model.charge_shape(time, np.zeros_like(time), curve, 1.0e-9, 2.0e-9)
+
+
+def test_pulse_vector():
+    assert model.pulse([0.0, 1e-9, 2e-9], np.array([0.0, 2e-6, 0.0])) == \
+        "[ 0.00000e+00 0.000000e+00 1.00000e-09 2.000000e-06 2.00000e-09 0.000000e+00 ]"
