@@ -1,9 +1,10 @@
 """offset: the bitline difference at which the sense amplifier's decision flips, found by bisection.
 
 One ngspice session a mismatch sample: the column with its sense core and its own sense-enable chain, no
-wordline raised, and a bench current that takes a charge from BL (positive) or BLB (negative) before the
-transfer. The charge is bisected between the range's ends, which must decide opposite ways; the figure
-is v(bl) - v(blb) when XFER rises, at the last charge tried.
+wordline raised, and a bench current that takes a charge from BL (positive) or BLB (negative) after the
+precharge lets go and before the transfer starts. A first run with no charge finds those two edges, and is
+also the bisection's first middle. The charge is bisected between the range's ends, which must decide
+opposite ways; the figure is v(bl) - v(blb) when XFER rises, between the last charges on either side.
 """
 
 import ctypes
@@ -15,21 +16,25 @@ import numpy as np
 
 import measure
 
-RANGE = 6e-15        # coulombs each way: about 63 mV on a 95 fF line, over ten sigma
-STEPS = 9            # halvings after the two ends: under 0.3 mV of resolution
-PULSE = (0.15e-9, 0.2e-9)   # start after CLK rises, and width, of the charge taken: over before XFER rises
-HIGH = 5e-9          # clock high: time for a latch started a fraction of a millivolt off its flip point
+RANGE = 6e-15        # coulombs each way: about 48 mV on the line at tt, near ten sigma
+STEPS = 7            # halvings after the two ends: a bracket of 0.8 mV at tt, the figure at its middle
+START = 0.5e-9       # CLK rises after this reset phase
+HIGH = 2.2e-9        # clock high: SAE comes 1.3 ns after CLK at tt, and the latch decides within 0.6 ns
+MAX_STEP = 20e-12    # longest step: the latch regenerates on some 15 fF a side, which the default charge
+                     # tolerance lets a longer step cross
+RAMP = 10e-12        # edges of the charge's current
+SHORTEST = 50e-12    # least time between the precharge's release and the transfer's start
+PROBES = ("clk", "q", "qb", "pchb", "xfer", "bl", "blb")
 
 DECK = """* offset of the sense path
 .include "{header}"
 .include "{netlist}"
 .include "{root}/benches/periphery.spice"
-.param qx=0
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 vddwl vddwl 0 {{vdd}}
-vclk clks 0 pwl(0 0 1n 0 1.05n {{vdd}} {fall:.4e} {{vdd}} {fall_end:.4e} 0)
+vclk clks 0 pwl(0 0 {start:.4e} 0 {rise:.4e} {{vdd}})
 rclk clks clk 1k
 vlow lows 0 0
 reco lows eco 1k
@@ -43,15 +48,16 @@ xse clk eco we pchb rst xfer sae wlen wen vdd 0 sechain
 xpl pchb 0 cparasitic c=21f
 xlq q vddl 0 fo4
 xlqb qb vddl 0 fo4
-ibl bl 0 pwl(0 0 {t0:.4e} 0 {t1:.4e} {{max(qx,0)/{width}}} {t2:.4e} {{max(qx,0)/{width}}} {t3:.4e} 0)
-iblb blb 0 pwl(0 0 {t0:.4e} 0 {t1:.4e} {{max(-qx,0)/{width}}} {t2:.4e} {{max(-qx,0)/{width}}} {t3:.4e} 0)
+* the charge's currents, set by alter before each run
+ibl bl 0 pwl(0 0 1n 0)
+iblb blb 0 pwl(0 0 1n 0)
 .ic {cells}
 .end
 """
 
 
 def bisect(decide, low, high, steps):
-    """The point between low and high where decide() changes, after steps halvings.
+    """(low, high): the last points either side of where decide() changes, after steps halvings.
 
     decide(x) is 0 or 1. The ends must decide opposite ways, or there is nothing to find.
     """
@@ -64,7 +70,24 @@ def bisect(decide, low, high, steps):
             low = middle
         else:
             high = middle
-    return (low + high) / 2
+    return low, high
+
+
+def charge_window(time, clock, pchb, xfer, vdd):
+    """(start, end) of the time for the charge: from PCHB's rise through 3/4 VDD, which leaves the precharge's
+    PMOS a quarter of VDD of gate drive, under their threshold, to XFER's rise through 1/4 VDD, under the
+    threshold of the transfer switch while SN sits reset at VSS."""
+    rise = measure.crossing(time, clock, vdd / 2, True, time[0], time[-1])
+    if rise is None:
+        raise measure.MeasureError("CLK never rose")
+    start = measure.crossing(time, pchb, 0.75 * vdd, True, rise, time[-1])
+    end = measure.crossing(time, xfer, 0.25 * vdd, True, rise, time[-1])
+    if start is None or end is None:
+        raise measure.MeasureError(f"no {'PCHB' if start is None else 'XFER'} rise after CLK")
+    if end - start < SHORTEST:
+        raise measure.MeasureError(f"{(end - start) * 1e12:.0f} ps from the precharge's release to the transfer, "
+                                   f"under {SHORTEST * 1e12:.0f} ps")
+    return start, end
 
 
 class Session:
@@ -119,47 +142,60 @@ class Session:
         return np.ctypeslib.as_array(info.contents.real, (info.contents.length,)).copy()
 
 
-def simulate(session, charge, vdd):
-    """(decision, v(bl) - v(blb) at XFER's rise) for one charge."""
-    session.command(f"alterparam qx={charge:.6e}")
-    session.command("reset")
-    session.command(f"tran 20p {1e-9 + HIGH + 0.2e-9:.4e}")
-    time = session.vector("time")
-    wave = {name: session.vector(name) for name in ("q", "qb", "xfer", "bl", "blb")}
-    rise = measure.crossing(time, wave["xfer"], vdd / 2, True, 1e-9, time[-1])
+def pulse(charge, window):
+    """ngspice vector of a current that takes charge (C) as a trapezoid within window (start, end)."""
+    start, end = window
+    level = charge / (end - start - RAMP)
+    return f"[ 0 0 {start:.6e} 0 {start + RAMP:.6e} {level:.6e} {end - RAMP:.6e} {level:.6e} {end:.6e} 0 ]"
+
+
+def simulate(session, charge, vdd, window=None):
+    """(decision, v(bl) - v(blb) at XFER's rise, {probe: wave}) for one charge, taken within window; the
+    sources change by alter, which keeps the sample's mismatch and spares a new parse."""
+    if window:
+        session.command(f"alter @ibl[pwl] = {pulse(max(charge, 0.0), window)}")
+        session.command(f"alter @iblb[pwl] = {pulse(max(-charge, 0.0), window)}")
+    elif charge:
+        raise measure.MeasureError("a charge with no window to take it in")
+    session.command(f"tran 20p {START + HIGH:.4e} 0 {MAX_STEP:.4e}")
+    wave = {name: session.vector(name) for name in ("time", *PROBES)}
+    time = wave["time"]
+    rise = measure.crossing(time, wave["xfer"], vdd / 2, True, START, time[-1])
     if rise is None:
         raise measure.MeasureError("XFER never rose")
-    at = time.searchsorted(1e-9 + HIGH - 0.05e-9)
+    at = time.searchsorted(time[-1] - 0.05e-9)
     high, low = max(wave["q"][at], wave["qb"][at]), min(wave["q"][at], wave["qb"][at])
     if high < 0.75 * vdd or low > 0.25 * vdd:
         raise measure.MeasureError(f"undecided at the end of CLK high: q {wave['q'][at]:.3f} V, qb {wave['qb'][at]:.3f} V")
     difference = np.interp(rise, time, wave["bl"] - wave["blb"])
-    return int(wave["q"][at] > wave["qb"][at]), difference
+    return int(wave["q"][at] > wave["qb"][at]), difference, wave
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    width = PULSE[1]
-    t0 = 1.025e-9 + PULSE[0]
     cells = " ".join(f"v(xcol.x{row}.q)=0" for row in range(16))
     held = "\n".join(f"xh{row} wl{row} vddwl 0 wlheld" for row in range(16))
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=Path.cwd(),
-                       fall=1.05e-9 + HIGH, fall_end=1.1e-9 + HIGH, held=held, cells=cells, width=width,
-                       t0=t0, t1=t0 + 10e-12, t2=t0 + width, t3=t0 + width + 10e-12)
+                       held=held, cells=cells, start=START, rise=START + 50e-12)
     (folder / "offset.sp").write_text(deck)
     os.chdir(folder)
     session = Session(deck.split("\n"))
-    seen = {}
+    session.command(f"save {' '.join(PROBES)}")
+    # no charge: the edges that bound the charge, and the decision at the range's middle
+    decision, difference, wave = simulate(session, 0.0, vdd)
+    window = charge_window(wave["time"], wave["clk"], wave["pchb"], wave["xfer"], vdd)
+    seen = {0.0: (decision, difference)}
 
     def decide(charge):
-        seen[charge] = simulate(session, charge, vdd)
+        if charge not in seen:
+            seen[charge] = simulate(session, charge, vdd, window)[:2]
         return seen[charge][0]
 
-    flip = bisect(decide, -RANGE, RANGE, STEPS)
-    nearest = min(seen, key=lambda charge: abs(charge - flip))
-    measure.emit("offset_mv", seen[nearest][1] * 1e3)
-    measure.emit("flip_charge_fc", flip * 1e15)
+    low, high = bisect(decide, -RANGE, RANGE, STEPS)
+    measure.emit("offset_mv", (seen[low][1] + seen[high][1]) / 2 * 1e3)
+    measure.emit("flip_charge_fc", (low + high) / 2 * 1e15)
+    measure.emit("charge_window_ps", (window[1] - window[0]) * 1e12)
 
 
 if __name__ == "__main__":

@@ -26,8 +26,8 @@ def slice_wave(values, access, answers=None, extra=()):
         if answer is not None:
             out = q if answer else qb
             out += waves.pulse(time, rise + delay - 25e-12, rise + HIGH, 0, VDD)
-    columns = {"time": time, "v(clk)": clock, "v(q)": q, "v(qb)": qb, "v(expq)": expq, "v(xs.sae)": sae,
-               "v(xs.xcore.sn)": np.full_like(time, 0.30), "v(xs.xcore.snb)": np.full_like(time, 0.36)}
+    columns = {"time": time, "v(clk)": clock, "v(q)": q, "v(qb)": qb, "v(expq)": expq, "v(sae)": sae,
+               "v(xcore.sn)": np.full_like(time, 0.30), "v(xcore.snb)": np.full_like(time, 0.36)}
     columns.update({name: function(time) for name, function in extra})
     return columns
 
@@ -220,21 +220,70 @@ def test_rw_counts_the_checked_reads(tmp_path):
         rw.count(tmp_path / "rw.txt", VDD)
 
 
-def test_mcread_counts_and_splits(tmp_path):
-    waves.write(tmp_path / "m.txt", slice_wave([0, 1], [1e-9] * 2))
-    good, split = mcread.mode(tmp_path / "m.txt", VDD)
+@pytest.mark.parametrize("access", [(1.2e-9, 1.5e-9), (1.5e-9, 1.2e-9)])
+def test_mcread_counts_splits_and_takes_the_longer_access(access, tmp_path):
+    waves.write(tmp_path / "m.txt", slice_wave([0, 1], access))
+    good, split, longest = mcread.mode(tmp_path / "m.txt", VDD)
     assert good == 2 and split == pytest.approx(0.06, abs=1e-6)
-    waves.write(tmp_path / "m.txt", slice_wave([0, 1], [1e-9] * 2, answers=[1, 1]))
-    assert mcread.mode(tmp_path / "m.txt", VDD)[0] == 1
+    assert longest == pytest.approx(1.5e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("answers", [(1, 1), (0, None)])
+def test_mcread_wrong_or_missing_read_has_no_access(answers, tmp_path):
+    waves.write(tmp_path / "m.txt", slice_wave([0, 1], [1e-9] * 2, answers=answers))
+    good, _, longest = mcread.mode(tmp_path / "m.txt", VDD)
+    assert good == 1 and longest is None
+
+
+def test_mcread_prints_each_mode_and_leaves_a_failed_modes_access_out(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    waves.write(tmp_path / "mc_fast.txt", slice_wave([0, 1], [1.6e-9, 1.4e-9]))
+    waves.write(tmp_path / "mc_eco.txt", slice_wave([0, 1], [2.1e-9, 2.3e-9]))
+    mcread.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["reads_ok"] == "4"
+    assert float(printed["t_fast_ns"]) == pytest.approx(1.6, abs=0.02)
+    assert float(printed["t_eco_ns"]) == pytest.approx(2.3, abs=0.02)
+    waves.write(tmp_path / "mc_eco.txt", slice_wave([0, 1], [2.1e-9, 2.3e-9], answers=[0, 0]))
+    mcread.main()
+    output = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert printed["reads_ok"] == "3" and "t_fast_ns" in printed
+    assert "t_eco_ns" not in printed and "ECO read failed" in output
+
+
+def test_mcread_refuses_a_garbled_run(tmp_path):
+    wave = slice_wave([0, 1], [1e-9] * 2)
+    del wave["v(sae)"]
+    waves.write(tmp_path / "nosae.txt", wave)
+    with pytest.raises(measure.MeasureError, match="v\\(sae\\)"):
+        mcread.mode(tmp_path / "nosae.txt", VDD)
+    waves.write(tmp_path / "one.txt", slice_wave([0], [1e-9]))
+    with pytest.raises(measure.MeasureError, match="1 clock cycles"):
+        mcread.mode(tmp_path / "one.txt", VDD)
+    wave = slice_wave([0, 1], [1e-9] * 2)
+    wave["v(sae)"] = np.zeros_like(wave["time"])
+    waves.write(tmp_path / "flat.txt", wave)
+    with pytest.raises(measure.MeasureError, match="SAE never rose"):
+        mcread.mode(tmp_path / "flat.txt", VDD)
 
 
 @pytest.mark.parametrize("threshold", [-2.3e-15, 0.0, 4.1e-15])
-def test_bisect_finds_a_known_flip_from_either_side(threshold):
+def test_bisect_brackets_a_known_flip_from_either_side(threshold):
     falling = lambda x: int(x < threshold)
     rising = lambda x: int(x >= threshold)
     for decide in (falling, rising):
-        found = offset.bisect(decide, -offset.RANGE, offset.RANGE, offset.STEPS)
-        assert found == pytest.approx(threshold, abs=2 * offset.RANGE / 2 ** offset.STEPS)
+        low, high = offset.bisect(decide, -offset.RANGE, offset.RANGE, offset.STEPS)
+        assert low < threshold <= high
+        assert high - low == pytest.approx(2 * offset.RANGE / 2 ** offset.STEPS)
+        assert decide(low) != decide(high)
+
+
+def test_bisect_tries_the_ends_then_the_middle():
+    tried = []
+    offset.bisect(lambda x: tried.append(x) or int(x > 1e-15), -offset.RANGE, offset.RANGE, 2)
+    assert tried == [-offset.RANGE, offset.RANGE, 0.0, offset.RANGE / 2]
 
 
 def test_bisect_refuses_a_range_that_never_flips():
@@ -242,3 +291,40 @@ def test_bisect_refuses_a_range_that_never_flips():
         offset.bisect(lambda x: 1, -offset.RANGE, offset.RANGE, offset.STEPS)
     with pytest.raises(measure.MeasureError):
         offset.bisect(lambda x: int(x > 9e-15), -offset.RANGE, offset.RANGE, offset.STEPS)
+
+
+def charge_edges(pchb_at=1.55e-9, xfer_at=1.80e-9, edge=100e-12):
+    """CLK up at 1 ns, PCHB and XFER rising from pchb_at and xfer_at over edge."""
+    time = np.arange(0, 3e-9, 5e-12)
+    return (time, waves.ramp(time, 0.975e-9, 50e-12, 0, VDD), waves.ramp(time, pchb_at, edge, 0, VDD),
+            waves.ramp(time, xfer_at, edge, 0, VDD))
+
+
+def test_charge_window_from_the_precharge_release_to_the_transfer():
+    # PCHB at 3/4 VDD 75 ps into its edge; XFER at 1/4 VDD 25 ps into its own
+    start, end = offset.charge_window(*charge_edges(), VDD)
+    assert start == pytest.approx(1.625e-9, abs=2e-12)
+    assert end == pytest.approx(1.825e-9, abs=2e-12)
+
+
+def test_charge_window_refuses_swapped_missing_or_short_edges():
+    with pytest.raises(measure.MeasureError, match="from the precharge's release to the transfer"):
+        offset.charge_window(*charge_edges(pchb_at=1.80e-9, xfer_at=1.55e-9), VDD)
+    with pytest.raises(measure.MeasureError, match="from the precharge's release to the transfer"):
+        offset.charge_window(*charge_edges(xfer_at=1.60e-9), VDD)
+    time, clock, pchb, xfer = charge_edges()
+    with pytest.raises(measure.MeasureError, match="no PCHB rise"):
+        offset.charge_window(time, clock, np.zeros_like(time), xfer, VDD)
+    with pytest.raises(measure.MeasureError, match="no XFER rise"):
+        offset.charge_window(time, clock, pchb, np.full_like(time, 0.1), VDD)
+    with pytest.raises(measure.MeasureError, match="CLK never rose"):
+        offset.charge_window(time, np.zeros_like(time), pchb, xfer, VDD)
+
+
+@pytest.mark.parametrize("charge", [0.0, 2e-15, 6e-15])
+def test_charge_pulse_takes_the_charge_inside_its_window(charge):
+    vector = offset.pulse(charge, (1.6e-9, 1.75e-9))
+    numbers = [float(word) for word in vector.strip("[] ").split()]
+    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0) and times[1] == pytest.approx(1.6e-9) and times[-1] == pytest.approx(1.75e-9)
+    assert np.trapezoid(values, times) == pytest.approx(charge, abs=1e-21)
