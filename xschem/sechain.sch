@@ -559,9 +559,9 @@ C {lab_pin.sym} 300 2790 0 0 {name=l412 lab=VSS}
 T {restore tap: three stages after SAE, so that PCHB falls again once the latch has decided (0.5 to 0.9 ns after the output); a write has no SAE and no restore} -300 2920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2420 0 0 {name=M102 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 2420 0 0 {name=l413 lab=RES}
-C {lab_pin.sym} 1720 2390 2 0 {name=l414 lab=WX17}
+C {lab_pin.sym} 1720 2390 2 0 {name=l414 lab=VDD}
 C {lab_pin.sym} 1720 2420 2 0 {name=l415 lab=VDD}
-C {lab_pin.sym} 1720 2450 2 0 {name=l416 lab=PX}
+C {lab_pin.sym} 1720 2450 2 0 {name=l416 lab=WX17}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2420 0 0 {name=M103 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 2420 0 0 {name=l417 lab=RES}
 C {lab_pin.sym} 1920 2390 2 0 {name=l418 lab=PX}

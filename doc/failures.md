@@ -233,3 +233,11 @@ the default charge tolerance (10 fC) the step control takes no account of such s
 stepped 123 ps across SAE's edge and Newton settled the latch in the other state. The rw bench now sets
 chgtol=1e-15, which gave the right value and the SAE-to-output delay of the reltol 1e-4 run within 1 ps,
 at 1.5 times the time points.
+
+## Precharge released late after the restore tap was added
+
+The restore tap's PMOS was first entered beside the CKB PMOS of the precharge nand instead of in series
+with it, so both hung from a node with no path to VDD, and PCHB rose only once WLENB fell: 0.52 ns after
+CLK at tt instead of 0.32 ns, 50 ps before the wordline's 50 % point. The offset bench showed it, because
+its charge pulse then landed while the lines were still held. The PMOS now takes VDD on its source and
+feeds the CKB PMOS, and PCHB rises 0.34 ns after CLK at tt (schematic, read bench's first reads).
