@@ -61,11 +61,11 @@ build/layout/sense_core.gds: layout/sense_core.tcl layout/resistor_layers.py
 # the datasheet's plots from fresh runs in build/plots, committed beside their script
 PLOTS := build/plots
 
-# read.png is the read bench at tt; access.png takes both series from the model bench, which runs the
-# read bench's deck at each of its corners beside its block benches. vbstart.png shows tt and ss_cold,
+# read.png is the read bench at tt; access.png takes the read bench's worst read and the model bench's
+# access at each corner. vbstart.png shows tt and ss_cold,
 # whose starts from a 10 ns ramp and from zero current are the latest. record.png comes from make record.
 plots: venv netlists lvs doc/plots/layout.png record
-	signoff sim signoff/mimsa.toml read --corner tt --out $(PLOTS)/read
+	signoff sim signoff/mimsa.toml read -j 5 --out $(PLOTS)/read
 	signoff sim signoff/mimsa.toml model -j 5 --out $(PLOTS)/model
 	signoff sim signoff/mimsa.toml snm --corner ff_hot --at vdd=1.08 --out $(PLOTS)/snm
 	signoff sim signoff/mimsa.toml vbstart --corner tt,ss_cold -j 2 --out $(PLOTS)/vbstart

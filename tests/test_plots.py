@@ -69,10 +69,13 @@ def test_figures_are_read_from_the_logs(tmp_path):
 
 def write_read_runs(runs, skip=None):
     for corner in plots.CORNERS:
+        folder = runs / "read" / "spec" / "read" / corner
+        folder.mkdir(parents=True)
+        fast = "" if corner == skip else "t_fast_ns = 2.0\n"
+        (folder / "post.log").write_text(f"{fast}t_eco_ns = 3.0\nt_fast_short_ns = 2.1\n")
         folder = runs / "model" / "spec" / "model" / corner
         folder.mkdir(parents=True)
-        fast = "" if corner == skip else "t_read_fast_ns = 2.0\n"
-        (folder / "command.log").write_text(f"{fast}t_read_eco_ns = 3.0\nt_fast_ns = 2.1\nt_eco_ns = 3.1\n")
+        (folder / "command.log").write_text("t_fast_ns = 2.1\nt_eco_ns = 3.1\n")
 
 
 def test_series_takes_each_corner_and_names_a_missing_figure(tmp_path):
@@ -81,7 +84,7 @@ def test_series_takes_each_corner_and_names_a_missing_figure(tmp_path):
     assert values == {"FAST": [2.0] * 5, "ECO": [3.0] * 5}
 
     write_read_runs(tmp_path / "other", skip="ss_hot")
-    with pytest.raises(plots.PlotError, match="ss_hot: the bench printed no figure t_read_fast_ns"):
+    with pytest.raises(plots.PlotError, match="ss_hot: the bench printed no figure t_fast_ns"):
         plots.series_values(tmp_path / "other", plots.SERIES[0])
 
 

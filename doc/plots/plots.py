@@ -24,9 +24,8 @@ VBSTART_CORNERS = ["tt", "ss_cold"]
 LEAD_IN = 0.5e-9
 
 # one entry a series: (label, run folder under the runs folder, bench, FAST figure, ECO figure)
-# the model bench runs the read bench's deck beside its block benches, so one run gives both series
 SERIES = [
-    ("transistors, extracted core", "model", "model", "t_read_fast_ns", "t_read_eco_ns"),
+    ("transistors, extracted core", "read", "read", "t_fast_ns", "t_eco_ns"),
     ("model", "model", "model", "t_fast_ns", "t_eco_ns"),
 ]
 
