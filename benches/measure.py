@@ -1,4 +1,4 @@
-"""Waveform measurements shared by the slice benches: crossings, read decisions, energy, settling."""
+"""Waveform measurements shared by the slice benches: crossings, read decisions, energy, averages, settling."""
 
 import math
 import sys
@@ -102,16 +102,27 @@ def reads(wave, vdd):
     return found
 
 
+def integral(time, value, start, stop):
+    """Integral of value over [start, stop] by trapezoids, the window's ends interpolated, so that it holds however
+    few time points fall inside."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    inside = np.interp(grid, time, value)
+    return float(np.sum((inside[1:] + inside[:-1]) / 2 * np.diff(grid)))
+
+
+def average(time, value, start, stop):
+    """Mean of value over [start, stop] in time (charge over time for a current), not over the samples."""
+    return integral(time, value, start, stop) / (stop - start)
+
+
 def energy(time, current, start, stop, vdd):
     """Energy drawn from a supply at vdd between start and stop (trapezoids), in joules.
 
     ngspice gives a source's current into its + node, so a supply that delivers power shows a negative current.
     """
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"energy window {start:.4g} to {stop:.4g} s lies outside the run")
-    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    drawn = -np.interp(grid, time, current)
-    return vdd * float(np.sum((drawn[1:] + drawn[:-1]) / 2 * np.diff(grid)))
+    return -vdd * integral(time, current, start, stop)
 
 
 def settle(time, value, start, final, tolerance):

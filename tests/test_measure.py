@@ -63,6 +63,34 @@ def test_energy_of_a_known_current():
         measure.energy(time, current, 0, 5e-9, VDD)
 
 
+def test_average_is_over_time_not_over_samples():
+    # 3 uA on 101 points to 10 ns, a ramp to 1 uA at 20 ns, then 10 points at 1 uA: 1.3 uA in time, 2.8 uA by samples
+    time = np.concatenate([np.linspace(0, 10e-9, 101), np.linspace(20e-9, 110e-9, 10)])
+    current = np.where(time <= 10e-9, 3e-6, 1e-6)
+    exact = (3e-6 * 10e-9 + 2e-6 * 10e-9 + 1e-6 * 80e-9) / 100e-9
+    assert measure.average(time, current, 0, 100e-9) == pytest.approx(exact, rel=1e-9)
+    assert np.mean(current[time <= 100e-9]) > 2 * exact
+
+
+def test_average_interpolates_the_window_ends_with_no_point_inside():
+    time = np.array([0, 10e-9, 100e-9, 200e-9])
+    value = np.array([0, 1.0, 1.0, 3.0])
+    # ramp from 1 at 100 ns to 3 at 200 ns: 1.6 at 130 ns and 2.0 at 150 ns, no point between
+    assert measure.average(time, value, 130e-9, 150e-9) == pytest.approx(1.8, rel=1e-9)
+    assert measure.integral(time, value, 130e-9, 150e-9) == pytest.approx(1.8 * 20e-9, rel=1e-9)
+    # a step between two points is a ramp: half of 10 ns ramp and 40 ns at 1
+    assert measure.average(time, value, 5e-9, 55e-9) == pytest.approx((0.5 * 5e-9 * (0.5 + 1.0) + 45e-9) / 50e-9, rel=1e-9)
+    assert measure.average(time, -value, 130e-9, 150e-9) == pytest.approx(-1.8, rel=1e-9)
+
+
+def test_average_refuses_a_window_outside_the_run_or_empty():
+    time = np.linspace(0, 100e-9, 11)
+    value = np.ones_like(time)
+    for start, stop in ((-1e-9, 50e-9), (50e-9, 101e-9), (50e-9, 50e-9), (60e-9, 50e-9)):
+        with pytest.raises(measure.MeasureError):
+            measure.average(time, value, start, stop)
+
+
 def test_settle_of_an_exponential():
     time = np.linspace(0, 10e-6, 10001)
     value = 0.7 + 0.1 * np.exp(-time / 1e-6)

@@ -6,10 +6,16 @@ import numpy as np
 def write(path, columns):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        for row in data:
-            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    np.savetxt(path, data, fmt="%.9e", header=" ".join(names), comments="")
+
+
+def thin(columns, drop):
+    """The columns without the time points inside any (start, stop) of drop, as a sparse run gives them."""
+    time = columns["time"]
+    keep = np.ones_like(time, dtype=bool)
+    for start, stop in drop:
+        keep &= ~((time > start) & (time < stop))
+    return {name: np.asarray(column)[keep] for name, column in columns.items()}
 
 
 def ramp(time, start, width, low, high):
