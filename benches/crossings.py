@@ -1,6 +1,7 @@
 """Runs each block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md."""
 
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -48,6 +49,30 @@ def values(path):
     return out
 
 
+def simulated(runs, bench, corner, conditions):
+    """What a run simulated for the sense core: "extracted core" when its cells hold the core extracted from the
+    layout, "schematic" when they hold the core's schematic or no core (the bitcell benches). runs is the sign-off
+    command's spec folder, which keeps each run's cells beside its deck."""
+    point = re.sub(r"[^\w.+-]", "_", " ".join(filter(None, (corner, conditions))))
+    path = Path(runs) / bench / point / "cells.spice"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise CrossingError(f"{path}: {error.strerror}") from None
+    if not text.startswith(f"* The cells of bench {bench}"):
+        raise CrossingError(f"{path}: not the cells of bench {bench}")
+    return "extracted core" if re.search(r"(?m)^\* sense_core, extracted by ", text) else "schematic"
+
+
+def cores(limits, found, runs):
+    """The values with each row's netlist replaced by what its run simulated for the core."""
+    unknown = sorted({row for row, *_ in found if row not in limits})
+    if unknown:
+        raise CrossingError(f"values of rows that no configuration holds: {unknown}")
+    return [(row, corner, value, unit, simulated(runs, limits[row][0], corner, conditions), conditions)
+            for row, corner, value, unit, _, conditions in found]
+
+
 def judge(value, low, high):
     return (low is None or value >= low) and (high is None or value <= high)
 
@@ -79,7 +104,7 @@ def main():
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0", *sys.argv[1:]]
     run = subprocess.run(command + ["-j", "4", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     limits = rows(["signoff/mimsa.limits.toml", "signoff/mimsa.toml"])
-    found = values(out / "spec" / "values.csv")
+    found = cores(limits, values(out / "spec" / "values.csv"), out / "spec")
     lines, missing = table(limits, found, CORNERS)
     head = [
         "# Crossings",
@@ -91,7 +116,9 @@ def main():
         "",
         f"    {' '.join(command)}",
         "",
-        f"It exited with {run.returncode}. A row that names fewer corners is judged here too, for reference.",
+        f"It exited with {run.returncode}. A row that names fewer corners is judged here too, for reference. The",
+        "netlist column says what each run simulated for the sense core: the core extracted from its layout",
+        "(the other blocks from their schematics), or the schematic (every block, or a bench without the core).",
         "",
     ]
     (ROOT / "doc" / "crossings.md").write_text("\n".join(head + lines) + "\n")

@@ -44,3 +44,42 @@ def test_rows_of_fewer_corners_say_so():
     limits = crossings.rows([CASES / "crossing_rows.toml"])
     lines, _ = crossings.table(limits, crossings.values(CASES / "crossing_values.csv"), ["fs_hot_low"])
     assert "| fs_hot_low | read_snm | snm | 150.2 mV | at least 130 | schematic | within (row at ff_hot only; run at vdd=1.08) |" in lines
+
+
+def cells(runs, bench, point, text):
+    folder = runs / bench / point
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{text}")
+
+
+EXTRACTED = "* sense_core, extracted by Magic\n.subckt sense_core BL0 VDD VSS\n.ends sense_core\n"
+SCHEMATIC = ".subckt sense_core BL0 VDD VSS\nxmux BL0 VDD VSS colmux\n.ends\n"
+BITCELL = ".subckt bitcell BL BLB WL VDD VSS\n.ends\n"
+
+
+def test_netlist_names_what_each_run_simulated_for_the_core(tmp_path):
+    # the sign-off command's values.csv says schematic for all three, since the column block has no layout
+    limits = crossings.rows([CASES / "crossing_rows.toml"])
+    limits["access_fast"] = ("read", "at most 4", None, 4, False, None)
+    cells(tmp_path, "read", "fs_hot_low", EXTRACTED + ".subckt column BL BLB VDD VSS\n.ends\n")
+    cells(tmp_path, "read", "ff_cold_high", SCHEMATIC)
+    cells(tmp_path, "snm", "fs_hot_low_vdd_1.08", BITCELL)
+    found = [("access_fast", "fs_hot_low", 2.4, "ns", "schematic", ""),
+             ("swing_eco", "ff_cold_high", 180.0, "mV", "schematic", ""),
+             ("read_snm", "fs_hot_low", 150.2, "mV", "schematic", "vdd=1.08")]
+    assert [line[4] for line in crossings.cores(limits, found, tmp_path)] == ["extracted core", "schematic", "schematic"]
+    lines, _ = crossings.table(limits, crossings.cores(limits, found, tmp_path), ["fs_hot_low"])
+    assert "| fs_hot_low | access_fast | read | 2.4 ns | at most 4 | extracted core | within |" in lines
+
+
+def test_netlist_of_a_missing_or_foreign_run_fails(tmp_path):
+    limits = crossings.rows([CASES / "crossing_rows.toml"])
+    found = [("swing_eco", "fs_hot_low", 180.5, "mV", "schematic", "")]
+    with pytest.raises(crossings.CrossingError, match="cells.spice"):
+        crossings.cores(limits, found, tmp_path)
+    (tmp_path / "read" / "fs_hot_low").mkdir(parents=True)
+    (tmp_path / "read" / "fs_hot_low" / "cells.spice").write_text("* The cells of bench snm\n" + EXTRACTED)
+    with pytest.raises(crossings.CrossingError, match="not the cells of bench read"):
+        crossings.cores(limits, found, tmp_path)
+    with pytest.raises(crossings.CrossingError, match="no configuration"):
+        crossings.cores(limits, [("offset_sigma", "fs_hot_low", 5.0, "mV", "schematic", "")], tmp_path)
