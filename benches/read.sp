@@ -1,10 +1,11 @@
-* read: access time, ECO swing and energy per read of the slice, FAST then ECO
+* read: access time, swing, restore, energy per read and resting current of the slice, FAST then ECO
 .include periphery.spice
 .param eco=0
 
-* the default tolerances put 40-60 ps between points on the XFER and SAE edges and misplace
-* their crossings by up to 20 ps, so this bench runs tighter
-.options reltol=1e-4 chgtol=1e-16
+* the default chgtol (10 fC) leaves the chain's small nodes out of the step control and puts access
+* 20-45 ps off; these keep access, SAE gap, swing and block energy within 4 ps, 2 ps, 1.9 mV and 1.4 %
+* of a reltol=1e-4 run at tt and ss_hot, in 0.42 of its Newton iterations
+.options reltol=3e-3 chgtol=1e-16 trtol=2.8
 
 * the slice as in spice/slice.spice, with VDD split by block so that the energy is printed by block
 vcol vddcol 0 {vdd}
@@ -25,13 +26,16 @@ vddb vddb 0 {vdd}
 vddwl vddwl 0 {vdd}
 vddl vddl 0 {vdd}
 
-* reads 0-3: 6 ns high, 3 ns low (energy from 1 and 2); 4-5 after 2 ns of CLK low; 6-7 after
-* 1 us of CLK low; 8-9 with 50 ns of CLK high, the datasheet's longest
+* reads 0-3: 6 ns high, 3 ns low (energy from 1 and 2); 4-5 after 2 ns of CLK low; 6-7 each after
+* 1 us of CLK low with 1 us of CLK high; 8 with CLK high just over the slowest access, so that CLK
+* falls before the restore at the slow corners; 9 a normal read after it
+.param short_high=3.3n
 vclk clks 0 pwl(0 0 2n 0 2.05n {vdd} 8n {vdd} 8.05n 0 11n 0 11.05n {vdd} 17n {vdd} 17.05n 0
 + 20n 0 20.05n {vdd} 26n {vdd} 26.05n 0 29n 0 29.05n {vdd} 35n {vdd} 35.05n 0
 + 37n 0 37.05n {vdd} 43n {vdd} 43.05n 0 45n 0 45.05n {vdd} 51n {vdd} 51.05n 0
-+ 1051n 0 1051.05n {vdd} 1057n {vdd} 1057.05n 0 2057n 0 2057.05n {vdd} 2063n {vdd} 2063.05n 0
-+ 2066n 0 2066.05n {vdd} 2116n {vdd} 2116.05n 0 2119n 0 2119.05n {vdd} 2169n {vdd} 2169.05n 0)
++ 1051n 0 1051.05n {vdd} 2051n {vdd} 2051.05n 0 3051n 0 3051.05n {vdd} 4051n {vdd} 4051.05n 0
++ 4054n 0 4054.05n {vdd} {4054n+short_high} {vdd} {4054.05n+short_high} 0
++ {4057n+short_high} 0 {4057.05n+short_high} {vdd} {4063n+short_high} {vdd} {4063.05n+short_high} 0)
 rclk clks clk 1k
 veco ecos 0 {eco*vdd}
 reco ecos eco 1k
@@ -57,10 +61,12 @@ rwsel3 wsels wsel3 1k
 
 * rows 1, 0, 1, 0 ...; selects move in the middle of clock low
 vsel0 sel0s 0 pwl(0 0 9.5n 0 9.55n {vdd} 18.5n {vdd} 18.55n 0 27.5n 0 27.55n {vdd} 36n {vdd} 36.05n 0
-+ 44n 0 44.05n {vdd} 551n {vdd} 551.05n 0 1557n 0 1557.05n {vdd} 2064.5n {vdd} 2064.55n 0 2117.5n 0 2117.55n {vdd})
++ 44n 0 44.05n {vdd} 551n {vdd} 551.05n 0 2551n 0 2551.05n {vdd} 4052.5n {vdd} 4052.55n 0
++ {4055.5n+short_high} 0 {4055.55n+short_high} {vdd})
 rsel0 sel0s sel0 1k
 vsel1 sel1s 0 pwl(0 {vdd} 9.5n {vdd} 9.55n 0 18.5n 0 18.55n {vdd} 27.5n {vdd} 27.55n 0 36n 0 36.05n {vdd}
-+ 44n {vdd} 44.05n 0 551n 0 551.05n {vdd} 1557n {vdd} 1557.05n 0 2064.5n 0 2064.55n {vdd} 2117.5n {vdd} 2117.55n 0)
++ 44n {vdd} 44.05n 0 551n 0 551.05n {vdd} 2551n {vdd} 2551.05n 0 4052.5n 0 4052.55n {vdd}
++ {4055.5n+short_high} {vdd} {4055.55n+short_high} 0)
 rsel1 sel1s sel1 1k
 xrow0 wlen sel0 wl0 vddwl 0 wlrow
 xrow1 wlen sel1 wl1 vddwl 0 wlrow
@@ -82,10 +88,11 @@ xh15 wl15 vddwl 0 wlheld
 xlq q vddl 0 fo4
 xlqb qb vddl 0 fo4
 
-* expected Q of each cycle's read, for the post script (a bench marker, loads nothing)
-vexp expq 0 pwl(0 {vdd} 10.9n {vdd} 10.95n 0 19.9n 0 19.95n {vdd} 28.9n {vdd} 28.95n 0 36.9n 0 36.95n {vdd}
-+ 44.9n {vdd} 44.95n 0 1050.9n 0 1050.95n {vdd} 2056.9n {vdd} 2056.95n 0 2065.9n 0 2065.95n {vdd}
-+ 2118.9n {vdd} 2118.95n 0)
+* expected Q of each cycle's read, for the post script (a bench marker, loads nothing); it moves with
+* the selects, so that its edges add no time points
+vexp expq 0 pwl(0 {vdd} 9.5n {vdd} 9.55n 0 18.5n 0 18.55n {vdd} 27.5n {vdd} 27.55n 0 36n 0 36.05n {vdd}
++ 44n {vdd} 44.05n 0 551n 0 551.05n {vdd} 2551n {vdd} 2551.05n 0 4052.5n 0 4052.55n {vdd}
++ {4055.5n+short_high} {vdd} {4055.55n+short_high} 0)
 
 * column 0 holds 0 in row 0 and 1 in row 1; the other columns the opposite
 .ic v(xcol0.x0.q)=0 v(xcol0.x1.q)={vdd} v(xcol1.x0.q)={vdd} v(xcol1.x1.q)=0
@@ -104,15 +111,17 @@ vexp expq 0 pwl(0 {vdd} 10.9n {vdd} 10.95n 0 19.9n 0 19.95n {vdd} 28.9n {vdd} 28
 + v(xcol3.x12.q)=0 v(xcol3.x13.q)=0 v(xcol3.x14.q)=0 v(xcol3.x15.q)=0
 
 .control
-set probes = ( v(clk) v(q) v(qb) v(bl0) v(blb0) v(expq) i(vcol) i(vcore) i(vchain) i(vwd) v(xfer) v(sae) v(rst) v(wl0) v(wl1) v(xcore.sn) v(xcore.snb) v(xcore.rdl) v(xcore.rdlb) )
+set probes = ( v(clk) v(q) v(qb) v(bl0) v(blb0) v(pchb) v(expq) i(vcol) i(vcore) i(vchain) i(vwd) v(xfer) v(sae) v(rst) v(wl0) v(wl1) v(xcore.sn) v(xcore.snb) v(xcore.rdl) v(xcore.rdlb) )
 save $probes
-tran 5n 2172n
+* the step bounds the time step at 50 ns over the 1 us spans
+tran 50n 4071n
 set wr_singlescale
 set wr_vecnames
 wrdata read_fast.txt $probes
 alterparam eco=1
+alterparam short_high=4.6n
 reset
-tran 5n 2172n
+tran 50n 4071n
 wrdata read_eco.txt $probes
 .endc
 .end
