@@ -74,11 +74,12 @@ proc gate_x {name k} { return [expr {[column $name $k] + [param $name pitch] / 2
 proc gate_y {name side} { return [expr {[param $name y] + $side * [param $name gate]}] }
 
 # source or drain column k up or down to a metal3 track at y; the via sits off centre,
-# away from the far gate bar, so that narrow devices keep metal2 clear of the gate vias
-proc source_drain {name k y} {
+# away from the far gate bar, so that narrow devices keep metal2 clear of the gate vias;
+# a stub that passes its own device's gate contact takes the via in the middle
+proc source_drain {name k y {centred 0}} {
     set x [column $name $k]
     set y0 [param $name y]
-    set shift [expr {max(0.0, [param $name finger] / 2.0 - 0.175)}]
+    set shift [expr {$centred ? 0.0 : max(0.0, [param $name finger] / 2.0 - 0.175)}]
     set yv [expr {$y > $y0 ? $y0 + $shift : $y0 - $shift}]
     via 1 $x $yv
     if {[param $name finger] < 0.5} {
@@ -160,20 +161,24 @@ proc mirror {x} { global width; return [expr {$width - $x}] }
 load sense_column -silent
 box values 0 0 0 0
 
-# rows from the bottom: latch outputs (n, p), latch core (p, n), preamp (n, p), read mux, write mux;
-# tracks of the rows on both sides of a channel are kept apart where their stubs could meet;
-# the pairs' drain channels put TOP or TAIL between SN and SNB, in opposite orders, ground tracks
-# keep SAE and SAEB off them and a wide space keeps RST off SN, so that no edge couples more into
-# one sense node than the other: unequal coupling is an offset that only the extracted latch shows.
+# rows from the bottom: latch outputs (n, p), latch core (p, n), isolation switches, preamp (n, p),
+# read mux, write mux; tracks of the rows on both sides of a channel are kept apart where their
+# stubs could meet; in the pairs' drain channels LN and LNB lie between two supply tracks, with
+# TOP or TAIL next to the row, ground tracks keep SAE and SAEB off the gate tracks, and SAEB
+# reaches the isolation switches in pieces that are mirror images, so that no edge couples more
+# into one latch node than the other: unequal coupling is an offset that only the extracted latch
+# shows, and with LN and LNB cut from Cs a tenth of a femtofarad of it is a few millivolts.
 set top [channel 0.3 {vss0 nq0 q0}]
 set row(out_n) [above $top 1.2]
-set top [channel [below $row(out_n) 1.2] {sae1 sn1 nq1}]
+set top [channel [below $row(out_n) 1.2] {sae1 ln1 nq1}]
 set row(out_p) [above $top 1.0]
-set top [channel [below $row(out_p) 1.0] {vdd2 q2 - snb3 top3 sn3}]
+set top [channel [below $row(out_p) 1.0] {vdd2 q2 vdd3b lnb3 - ln3 vdd3 top3}]
 set row(core_p) [above $top 2.0]
-set top [channel [below $row(core_p) 2.0] {saeb4 shield4 sn4 - snb4 shield4b sae4}]
+set top [channel [below $row(core_p) 2.0] {saeb4 shield4 ln4 - lnb4 shield4b sae4}]
 set row(core_n) [above $top 2.0]
-set top [channel [below $row(core_n) 2.0] {snb5 tail5 sn5 - - - rst xfer}]
+set top [channel [below $row(core_n) 2.0] {tail5 shield5 lnb5 - ln5 shield5b isolate5}]
+set row(isolate) [above $top 1.0]
+set top [channel [below $row(isolate) 1.0] {sn7 rst xfer}]
 set row(switch) [above $top 1.0]
 set top [channel [below $row(switch) 1.0] {vss6 sn6 - dl vb}]
 set row(transfer) [above $top 2.0]
@@ -233,47 +238,68 @@ foreach {side switch reset} {-1 switch reset 1 switchb resetb} {
     gate $reset -1 [param $reset x] $at(rst)
 }
 
-# latch core: cross-coupled pairs common-centroid a b b a (a drives SN, b drives SNB),
-# header and tail split in two at the ends; drains on the outer column of each device, gates
-# contacted on the gate channel's side only, which keeps SN and SNB bars off each other's drains
-foreach {name offset drain gatenet} {a1 -1.8 sn snb4 b1 -0.6 snb sn4 b2 0.6 snb sn4 a2 1.8 sn snb4} {
+# latch core, each row H a b H b a H: cross-coupled pairs common-centroid (a drives LN, b drives
+# LNB) with a header or tail piece beside every pair device, so that a and b see the same strobe
+# gate and the same TOP or TAIL column beside their drains; drains face the header or tail piece,
+# gates are contacted on the gate channel's side only
+foreach {name offset drain gatenet} {a1 -2.655 ln lnb4 b1 -1.455 lnb ln4 b2 1.455 lnb ln4 a2 2.655 ln lnb4} {
     set x [expr {$middle + $offset}]
-    set outer [expr {$offset < 0 ? 0 : 1}]
+    set facing [expr {($offset < 0) == ($name in {a1 a2}) ? 0 : 1}]
     mos pair_n$name n $x $row(core_n) 2.0 0.13 1 {topc 0}
     mos pair_p$name p $x $row(core_p) 2.0 0.13 1 {botc 0}
-    source_drain pair_n$name $outer $at(${drain}5)
-    source_drain pair_n$name [expr {1 - $outer}] $at(tail5)
-    source_drain pair_p$name $outer $at(${drain}3)
-    source_drain pair_p$name [expr {1 - $outer}] $at(top3)
+    source_drain pair_n$name $facing $at(${drain}5)
+    source_drain pair_n$name [expr {1 - $facing}] $at(tail5)
+    source_drain pair_p$name $facing $at(${drain}3)
+    source_drain pair_p$name [expr {1 - $facing}] $at(top3)
     gate pair_n$name -1 $x $at($gatenet)
     gate pair_p$name 1 $x $at($gatenet)
 }
-foreach {name offset} {a -3.0 b 3.0} {
+# header 1 + 2 + 1 um and tail 0.5 + 1 + 0.5 um; the middle pieces take two fingers with the supply
+# in the middle column; supply stubs run to the far supply track, beside the whole drain stubs;
+# gate vias as far from the pair gates as the middle pieces' are
+foreach {name offset} {a -3.855 middle 0 b 3.855} {
     set x [expr {$middle + $offset}]
-    set outer [expr {$offset < 0 ? 0 : 1}]
-    mos tail$name n $x $row(core_n) 1.0 0.13 1 {topc 0}
-    mos head$name p $x $row(core_p) 2.0 0.13 1 {botc 0}
-    foreach c {0 1} {
-        source_drain tail$name $c $at(tail5)
-        source_drain head$name $c $at(top3)
+    set fingers [expr {$offset == 0 ? 2 : 1}]
+    set supply [expr {$offset < 0 ? 0 : 1}]
+    mos tail$name n $x $row(core_n) 0.5 0.13 $fingers {topc 0}
+    mos head$name p $x $row(core_p) 1.0 0.13 $fingers {botc 0}
+    for {set c 0} {$c <= $fingers} {incr c} {
+        source_drain tail$name $c $at([expr {$c == $supply ? "shield5b" : "tail5"}])
+        source_drain head$name $c $at([expr {$c == $supply ? "vdd3b" : "top3"}])
     }
-    gate tail$name -1 $x $at(sae4)
-    gate head$name 1 $x $at(saeb4)
+    set via_x [expr {$offset == 0 ? $x : $x + ($offset < 0 ? -0.255 : 0.255)}]
+    gate tail$name -1 $via_x $at(sae4)
+    gate head$name 1 $via_x $at(saeb4)
 }
+# the middle tail's gate stub runs on past SAE's track between the inner pair gates, as the
+# inverter's SAE stubs run beside the outer ones; its length evens the extracted latch's offset
+set sae_stub 1.4
+wire_up m2 $middle $at(sae4) [expr {$at(sae4) - $sae_stub}]
 
-# sae inverter in two mirrored halves beside the header and tail, so that SAEB stays in the gate
-# channel and no SAEB riser runs beside the SAE riser
+# sae inverter in two mirrored halves at the row ends, so that SAEB stays in the gate channel and
+# no SAEB riser runs beside the SAE riser; each half's drain also feeds one isolation switch's gate
 foreach side {-1 1} suffix {"" b} {
-    set x [expr {$middle + $side * 4.4}]
+    set x [expr {$middle + $side * 5.055}]
     set outer [expr {$side < 0 ? 0 : 1}]
     mos sae_p$suffix p $x $row(core_p) 0.5 0.13 1
     mos sae_n$suffix n $x $row(core_n) 0.25 0.13 1
-    source_drain sae_p$suffix $outer $at(top3)
+    source_drain sae_p$suffix $outer $at(vdd3)
     source_drain sae_p$suffix [expr {1 - $outer}] $at(saeb4)
-    source_drain sae_n$suffix $outer $at(tail5)
-    source_drain sae_n$suffix [expr {1 - $outer}] $at(saeb4)
+    source_drain sae_n$suffix $outer $at(shield5)
+    source_drain sae_n$suffix [expr {1 - $outer}] $at(isolate5)
     gate sae_p$suffix 1 [expr {$x + $side * 0.7}] $at(sae4)
     gate sae_n$suffix -1 [expr {$x + $side * 0.7}] $at(sae4)
+}
+
+# isolation switches, mirrored under the risers: LN on the inner column, SN on the outer one,
+# gate contacted toward the latch and taken to the inverter's drain at the row end
+foreach side {-1 1} suffix {"" b} {
+    set x [expr {$middle + $side * 2.4}]
+    set outer [expr {$side < 0 ? 0 : 1}]
+    mos isolate$suffix n $x $row(isolate) 1.0 0.13 1 {topc 0}
+    source_drain isolate$suffix [expr {1 - $outer}] $at(isolate5) 1
+    source_drain isolate$suffix $outer $at(sn7)
+    gate isolate$suffix -1 [expr {$x + $side * 2.4}] $at(isolate5)
 }
 
 # output stage: nand and inverter mirrored on each side; gates contacted on the middle channel's
@@ -282,8 +308,8 @@ foreach side {-1 1} suffix {"" b} {
     set outer [expr {$side < 0 ? 0 : 1}]
     set inner [expr {1 - $outer}]
     foreach {name kind offset finger outer_track inner_track gatenet} {
-        nand_sae_p p 1.5 0.3 q2 vdd2 sae1   nand_sn_p p 2.9 0.6 q2 vdd2 sn1   out_p p 4.3 1.0 q2 vdd2 nq1
-        nand_sae_n n 1.5 0.8 q0 vss0 sae1   nand_sn_n n 2.9 1.2 nq0 q0 sn1    out_n n 4.3 0.5 q0 vss0 nq1} {
+        nand_sae_p p 1.5 0.3 q2 vdd2 sae1   nand_ln_p p 2.9 0.6 q2 vdd2 ln1   out_p p 4.3 1.0 q2 vdd2 nq1
+        nand_sae_n n 1.5 0.8 q0 vss0 sae1   nand_ln_n n 2.9 1.2 nq0 q0 ln1    out_n n 4.3 0.5 q0 vss0 nq1} {
         set x [expr {$middle + $side * $offset}]
         set contacts [expr {$finger < 0.5 ? {} : $kind eq "p" ? {topc 0} : {botc 0}}]
         mos $name$suffix $kind $x $row([expr {$kind eq "p" ? "out_p" : "out_n"}]) $finger 0.13 1 $contacts
@@ -298,8 +324,8 @@ foreach side {-1 1} suffix {"" b} {
 
 # tracks; the complement side is the mirror image where a net has both
 track $at(vss0) 0.3 [mirror 0.3]
-foreach {y x1 x2} [list $at(nq0) 3.245 5.0  $at(q0) 1.845 2.7  $at(q0) 3.755 4.645  $at(sn1) 3.3 4.0  $at(nq1) 2.1 5.0 \
-        $at(q2) 1.845 2.7  $at(q2) 3.245 5.0  $at(top3) 0.75 3.145  $at(tail5) 0.3 3.145  $at(sn6) 3.155 5.11  $at(dl) 4.09 5.11] {
+foreach {y x1 x2} [list $at(nq0) 3.245 5.0  $at(q0) 1.845 2.7  $at(q0) 3.755 4.645  $at(ln1) 3.3 4.0  $at(nq1) 2.1 5.0 \
+        $at(q2) 1.845 2.7  $at(q2) 3.245 5.0  $at(sn6) 3.155 5.11  $at(dl) 4.09 5.11] {
     track $y $x1 $x2
     track $y [mirror $x2] [mirror $x1]
 }
@@ -311,18 +337,24 @@ track $at(sae1) 4.9 [mirror 4.9]
 track $at(rst) 2.9 [mirror 2.9]
 track $at(xfer) 4.6 [mirror 4.6]
 track $at(vdd2) 0.75 [mirror 0.75]
-track $at(top3) 3.655 [mirror 3.655]
-track $at(tail5) 3.655 [mirror 3.655]
-# ground tracks between SN, SNB and the strobes
-foreach n {4 4b} { track $at(shield$n) 0.3 [mirror 0.3] }
+track $at(top3) 2.8 [mirror 2.8]
+track $at(tail5) 2.8 [mirror 2.8]
+foreach n {3 3b} { track $at(vdd$n) 0.75 [mirror 0.75] }
+# supply tracks beside LN and LNB, and between them and the strobes
+foreach n {4 4b 5 5b} { track $at(shield$n) 0.3 [mirror 0.3] }
 
-# SN and SNB tracks of equal length, mirror images of each other, so that the strobes and the
+# LN and LNB tracks of equal length, mirror images of each other, so that the strobes and the
 # latch's own nodes couple equally into both; the extra lengths carry no via
-foreach n {3 5} { track $at(sn$n) 4.0 8.455; track $at(snb$n) 4.345 8.8 }
-track $at(sn4) 4.0 8.2
-track $at(snb4) 4.6 8.8
-track $at(saeb4) 2.255 [mirror 2.255]
-track $at(sae4) 1.3 [mirror 1.3]
+foreach n {3 5} { track $at(ln$n) 3.49 [mirror 3.49]; track $at(lnb$n) 3.49 [mirror 3.49] }
+track $at(ln4) 3.745 [mirror 3.745]
+track $at(lnb4) 3.745 [mirror 3.745]
+# isolation switches: SAEB from the inverter's drain to the gate, LN and SN to the risers
+foreach {y x1 x2} [list $at(isolate5) 1.3 2.0  $at(isolate5) 3.75 4.255  $at(sn7) 3.5 4.0] {
+    track $y $x1 $x2
+    track $y [mirror $x2] [mirror $x1]
+}
+track $at(saeb4) 1.6 [mirror 1.6]
+track $at(sae4) 0.645 [mirror 0.645]
 track $at(vss6) 0.3 [mirror 0.3]
 track $at(vb) 3.58 $width
 track $at(rdl) 0.29 10.91
@@ -330,30 +362,34 @@ track $at(rdlb) 1.89 12.51
 track $at(wdl) 0.1 10.91
 track $at(wdlb) 0.1 12.49
 
-# metal4 risers: supplies at both edges, SN and SNB beside the pairs, outputs, SAE in the middle;
-# the NQ risers keep 0.8 um from the SN risers: SN switches NQ, so their coupling counts twice
+# metal4 risers: supplies at both edges, LN and LNB beside the pairs and SN and SNB above them in
+# line, cut at the isolation switches, outputs, SAE in the middle; the NQ risers keep 0.8 um from
+# the LN risers: LN switches NQ, so their coupling counts twice
 foreach x [list 0.3 [mirror 0.3]] {
-    riser $x $at(vss0) $row(tie) [list $at(vss0) $at(shield4) $at(shield4b) $at(tail5) $at(vss6)]
+    riser $x $at(vss0) $row(tie) [list $at(vss0) $at(shield4) $at(shield4b) $at(shield5) $at(shield5b) $at(vss6)]
 }
-foreach x [list 0.75 [mirror 0.75]] { riser $x $row(out_p) $row(transfer) [list $at(vdd2) $at(top3)] }
+foreach x [list 0.75 [mirror 0.75]] { riser $x $row(out_p) $row(transfer) [list $at(vdd2) $at(vdd3) $at(vdd3b)] }
 foreach side {-1 1} {
-    set sn [expr {$side < 0 ? "sn" : "snb"}]
-    riser [expr {$middle + $side * 2.4}] $at(sn1) $at(sn6) [list $at(sn1) $at(${sn}3) $at(${sn}4) $at(${sn}5) $at(sn6)]
+    set ln [expr {$side < 0 ? "ln" : "lnb"}]
+    riser [expr {$middle + $side * 2.4}] $at(ln1) $at(isolate5) [list $at(ln1) $at(${ln}3) $at(${ln}4) $at(${ln}5) $at(isolate5)]
+    riser [expr {$middle + $side * 2.4}] $at(sn7) $at(sn6) [list $at(sn7) $at(sn6)]
     riser [expr {$middle + $side * 3.7}] $at(q0) $at(q2) [list $at(q0) $at(q2)]
     riser [expr {$middle + $side * 1.4}] $at(nq0) $at(q2) [list $at(nq0) $at(nq1) $at(q2)]
 }
 riser $middle $at(sae1) $at(sae4) [list $at(sae1) $at(sae4)]
+foreach x [list 1.6 [mirror 1.6]] { riser $x $at(saeb4) $at(isolate5) [list $at(saeb4) $at(isolate5)] }
 
-# ties at both edges, one a row, and a substrate strip above the write mux
+# ties at both edges of every row but the latch core's, whose ends hold the sae inverter, and a
+# substrate strip above the write mux
 foreach x [list 0.3 [mirror 0.3]] {
-    foreach r {out_n core_n switch} {
+    foreach r {out_n isolate switch} {
         ptap $x [expr {$row($r) - 0.5}] [expr {$row($r) + 0.5}]
         stack $x $row($r) 1 4
     }
     stack $x $row(tie) 1 4
 }
 foreach x [list 0.75 [mirror 0.75]] {
-    foreach r {out_p core_p transfer} {
+    foreach r {out_p transfer} {
         ntap $x [expr {$row($r) - 0.5}] [expr {$row($r) + 0.5}]
         stack $x $row($r) 1 4
     }
@@ -366,7 +402,7 @@ rect nwell 0 [expr {$row(out_p) - 1.0}] $width [expr {$row(core_p) + 1.35}]
 rect nwell -0.2 [expr {$row(transfer) - 1.35}] [expr {$width + 0.2}] [expr {$row(read) + 0.85}]
 
 # sense capacitors over the latch and switch rows, mirrored: top plate to the SN riser
-# through a TopMetal1 tab, bottom plate to the ground riser at the edge
+# through a TopMetal1 tab above the plate, bottom plate to the ground riser at the edge
 set save [box values]
 set cs [magic::gencell_makecell sg13g2::cap_cmim w 4.4 l 4.4 doports 0]
 eval "box values $save"
@@ -376,9 +412,9 @@ foreach side {-1 1} {
     box position [um $x] [um $ycap]
     getcell $cs child 0 0
     set riser_x [expr {$middle + $side * 2.4}]
-    set tab_y [expr {$ycap - 3.35}]
+    set tab_y [expr {$ycap + 3.35}]
     rect via5 [expr {$riser_x - 0.31}] [expr {$tab_y - 0.31}] [expr {$riser_x + 0.31}] [expr {$tab_y + 0.31}]
-    rect m6 [expr {$riser_x - 0.82}] [expr {$tab_y - 0.82}] [expr {$riser_x + 0.82}] [expr {$ycap + 2.0}]
+    rect m6 [expr {$riser_x - 0.82}] [expr {$ycap - 2.0}] [expr {$riser_x + 0.82}] [expr {$tab_y + 0.82}]
     via 4 $riser_x $tab_y
     set edge [expr {$middle + $side * 6.1}]
     rect m5 [expr {$middle + $side * 6.25}] [expr {$ycap - 0.5}] [expr {$middle + $side * 5.8}] [expr {$ycap + 0.5}]
@@ -628,8 +664,9 @@ getcell vbgen child 0 0
 track $at(vb) $width [expr {$gen_x + 0.5}]
 
 # one ground: the column's edge riser to the generator's VSS plate in metal5
-rect m5 12.35 9.5 [expr {$gen_x + 1.0}] 10.5
-foreach y {9.75 10.25} { via 4 [mirror 0.3] $y }
+set strap [expr {$gen_y + 1.0}]
+rect m5 12.35 [expr {$strap - 0.5}] [expr {$gen_x + 1.0}] [expr {$strap + 0.5}]
+foreach y {-0.25 0.25} { via 4 [mirror 0.3] [expr {$strap + $y}] }
 
 # labels on metal: ports, the nets that benches probe, and the generator's inner nodes
 proc port_label {name layer x y} { pin $name $layer $x $y; port make }
@@ -647,7 +684,8 @@ foreach {name layer x y} [list WDL m3 0.2 $at(wdl)  WDLB m3 0.2 $at(wdlb)  RST m
         VDDB m4 [expr {$gen_x + 14.6}] [expr {$gen_y + 5.0}]] {
     port_label $name $layer $x $y
 }
-foreach {name layer x y} [list SN m4 [expr {$middle - 2.4}] 10.0  SNB m4 [expr {$middle + 2.4}] 10.0 \
+foreach {name layer x y} [list SN m4 [expr {$middle - 2.4}] $row(switch)  SNB m4 [expr {$middle + 2.4}] $row(switch) \
+        xlat.ln m4 [expr {$middle - 2.4}] 10.0  xlat.lnb m4 [expr {$middle + 2.4}] 10.0 \
         RDL m3 0.4 $at(rdl)  RDLB m3 [mirror 0.4] $at(rdlb) \
         xvb.sub m3 [expr {$gen_x + 45.0}] [expr {$gen_y + $at(d_a)}] \
         xvb.pb m4 [expr {$gen_x + 38.27}] [expr {$gen_y + $at(d_b)}] \

@@ -108,9 +108,17 @@ The core is drawn by one Magic script, layout/sense_core.tcl, from the kit's dev
 own placement and wiring. The mux, preamp and latch form one tall cell as wide as four columns. The
 column pitch is taken as 3.2 um, the width of a thin 6T cell of the slice's device sizes under logic
 rules (the script gives the sum), because the bitcell itself is not drawn. The Vb generator, one per
-bank, sits beside it. The latch's cross-coupled pairs are mirrored and common-centroid, the transfer
-pair and the two sense capacitors are mirrored pairs with the same surroundings, and the beta
-multiplier's 1:4 pair is interdigitated. doc/plots/layout.png is made from the GDS by
+bank, sits beside it. The latch rows are drawn H a b H b a H: the cross-coupled pairs are mirrored and
+common-centroid, and the header and the tail are each split in three, so that every pair device has a
+piece beside it and LN and LNB see the same strobe gates and supply columns. The two isolation switches
+between LN and SN and between LNB and SNB are a mirrored pair in a row of their own between the latch
+and the preamp, under the metal4 risers that carry LN and LNB below them and SN and SNB above. LN and
+LNB run in tracks of equal length between supply tracks, and the middle tail's SAE gate line runs on
+between the inner pair gates, as the SAE inverter's gate lines run beside the outer ones.
+`signoff extract signoff/sense_core.toml` gives 15.2 fF of wiring on LN and on LNB (3.0 fF of it
+between them), 0.67 and 0.64 fF of it to SAE and 0.51 fF to SAEB. The transfer pair and the two sense
+capacitors are mirrored pairs with the same surroundings, and the beta multiplier's 1:4 pair is
+interdigitated. The column cell is 12.8 um by 44.8 um. doc/plots/layout.png is made from the GDS by
 doc/plots/layout.py (`make plots`).
 
 ## Use
