@@ -241,3 +241,12 @@ with it, so both hung from a node with no path to VDD, and PCHB rose only once W
 CLK at tt instead of 0.32 ns, 50 ps before the wordline's 50 % point. The offset bench showed it, because
 its charge pulse then landed while the lines were still held. The PMOS now takes VDD on its source and
 feeds the CKB PMOS, and PCHB rises 0.34 ns after CLK at tt (schematic, read bench's first reads).
+
+## Drawn latch with a 7 fC offset
+
+The first drawing of the cut latch kept the pairs' a b b a row between the two halves of the header and
+the tail. With the latch on its own small nodes, the strobe gates' coupling reached only the outer pair
+devices, and the extracted core flipped at +7.35 fC of bitline charge against -0.01 fC for the schematic
+(offset bench without mismatch, tt). The latch rows are now H a b H b a H, the header and the tail in
+three pieces, so that every pair device has a strobe gate beside it; the extracted core flips within
+0.05 fC of the schematic at all five corners.
