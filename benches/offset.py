@@ -19,7 +19,8 @@ import measure
 RANGE = 6e-15        # coulombs each way: about 48 mV on the line at tt, near ten sigma
 STEPS = 7            # halvings after the two ends: a bracket of 0.8 mV at tt, the figure at its middle
 START = 0.5e-9       # CLK rises after this reset phase
-HIGH = 2.2e-9        # clock high: SAE comes 1.3 ns after CLK at tt, and the latch decides within 0.6 ns
+HIGH = 3.5e-9        # clock high: SAE comes 1.3 ns after CLK at tt; a latch started 0.05 fC off its flip point
+                     # took over 2.2 ns to decide on the extracted core
 MAX_STEP = 20e-12    # longest step: the latch regenerates on some 15 fF a side, which the default charge
                      # tolerance lets a longer step cross
 RAMP = 10e-12        # edges of the charge's current
