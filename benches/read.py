@@ -22,7 +22,7 @@ NAMES = ["v(clk)", "v(q)", "v(qb)", "v(bl0)", "v(blb0)", "v(pchb)", "v(expq)", *
 ENERGY = (1, 2)
 SHORT, LONG = (4, 5), (6, 7)
 # CLK high of read 8, just over the slowest access of each mode, so that CLK falls before the restore tap
-CUT_HIGH = {"fast": 3.3e-9, "eco": 4.6e-9}
+CUT_HIGH = {"fast": 3.2e-9, "eco": 4.35e-9}
 # (CLK low before, CLK high) of each read; read 8's high is the mode's
 SCHEDULE = [(None, 6e-9), (3e-9, 6e-9), (3e-9, 6e-9), (3e-9, 6e-9), (2e-9, 6e-9), (2e-9, 6e-9), (1e-6, 1e-6),
             (1e-6, 1e-6), (3e-9, None), (3e-9, 6e-9)]

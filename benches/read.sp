@@ -29,7 +29,7 @@ vddl vddl 0 {vdd}
 * reads 0-3: 6 ns high, 3 ns low (energy from 1 and 2); 4-5 after 2 ns of CLK low; 6-7 each after
 * 1 us of CLK low with 1 us of CLK high; 8 with CLK high just over the slowest access, so that CLK
 * falls before the restore at the slow corners; 9 a normal read after it
-.param short_high=3.3n
+.param short_high=3.2n
 vclk clks 0 pwl(0 0 2n 0 2.05n {vdd} 8n {vdd} 8.05n 0 11n 0 11.05n {vdd} 17n {vdd} 17.05n 0
 + 20n 0 20.05n {vdd} 26n {vdd} 26.05n 0 29n 0 29.05n {vdd} 35n {vdd} 35.05n 0
 + 37n 0 37.05n {vdd} 43n {vdd} 43.05n 0 45n 0 45.05n {vdd} 51n {vdd} 51.05n 0
@@ -119,7 +119,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata read_fast.txt $probes
 alterparam eco=1
-alterparam short_high=4.6n
+alterparam short_high=4.35n
 reset
 tran 50n 4071n
 wrdata read_eco.txt $probes

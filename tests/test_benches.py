@@ -36,8 +36,8 @@ def slice_wave(values, access, answers=None, extra=()):
 
 
 READ_LOWS = [2e-9, 3e-9, 3e-9, 3e-9, 2e-9, 2e-9, 1e-6, 1e-6, 3e-9, 3e-9]
-READ_HIGHS = [6e-9] * 6 + [1e-6, 1e-6, 3.3e-9, 6e-9]
-CUT_HIGH = 3.3e-9
+READ_HIGHS = [6e-9] * 6 + [1e-6, 1e-6, 3.2e-9, 6e-9]
+CUT_HIGH = 3.2e-9
 
 
 def read_rises(lows=READ_LOWS, highs=READ_HIGHS):
@@ -152,14 +152,14 @@ def test_read_mode_swing_is_the_lowest_point_before_the_restore_not_at_clock_fal
 
 
 def test_read_mode_swing_is_taken_in_clock_high_alone(tmp_path):
-    # read 8's cell line falls by 0.2 V over 3.5 ns from 0.5 ns: 160 mV at CLK fall (3.3 ns), 177 mV when PCHB
-    # falls 0.3 ns later in CLK low, which does not count
+    # read 8's cell line falls by 0.2 V over 3.5 ns from 0.5 ns: 154 mV at CLK fall (3.2 ns), 177 mV when PCHB
+    # falls 0.4 ns later in CLK low, which does not count
     swings = [(0.12, 0.07)] * 10
     swings[8] = (0.2, 0.05)
     ramps = [1e-9] * 8 + [3.5e-9, 1e-9]
     restores = [2.5e-9] * 8 + [3.6e-9, 2.5e-9]
     result = read_mode(tmp_path / "w.txt", read_wave(swings=swings, ramps=ramps, restores=restores))
-    assert result["swing"] == pytest.approx(200 * 2.8 / 3.5, abs=1)
+    assert result["swing"] == pytest.approx(200 * 2.7 / 3.5, abs=1)
 
 
 @pytest.mark.parametrize("first, second", [(3, 7), (7, 3)])
@@ -316,12 +316,12 @@ def test_read_mode_refuses_a_run_of_the_wrong_shape(tmp_path):
     with pytest.raises(measure.MeasureError, match="CLK low or high"):
         read_mode(tmp_path / "nocut.txt", read_wave(highs=highs))
     # the ECO mode's read 8 in a FAST run, and the other way round
-    highs = READ_HIGHS[:8] + [4.6e-9, 6e-9]
+    highs = READ_HIGHS[:8] + [4.35e-9, 6e-9]
     with pytest.raises(measure.MeasureError, match="CLK low or high"):
         read_mode(tmp_path / "eco.txt", read_wave(highs=highs))
-    assert read_mode(tmp_path / "eco.txt", read_wave(highs=highs), cut_high=4.6e-9) is not None
+    assert read_mode(tmp_path / "eco.txt", read_wave(highs=highs), cut_high=4.35e-9) is not None
     with pytest.raises(measure.MeasureError, match="CLK low or high"):
-        read_mode(tmp_path / "fast.txt", read_wave(), cut_high=4.6e-9)
+        read_mode(tmp_path / "fast.txt", read_wave(), cut_high=4.35e-9)
     wave = read_wave()
     del wave["i(vchain)"]
     with pytest.raises(measure.MeasureError, match="i\\(vchain\\)"):
@@ -330,8 +330,8 @@ def test_read_mode_refuses_a_run_of_the_wrong_shape(tmp_path):
 
 def test_read_cut_high_is_the_decks_for_each_mode():
     deck = (ROOT / "benches" / "read.sp").read_text()
-    assert re.search(r"(?m)^\.param short_high=3\.3n$", deck) and re.search(r"(?m)^alterparam short_high=4\.6n$", deck)
-    assert read.CUT_HIGH == {"fast": pytest.approx(3.3e-9), "eco": pytest.approx(4.6e-9)}
+    assert re.search(r"(?m)^\.param short_high=3\.2n$", deck) and re.search(r"(?m)^alterparam short_high=4\.35n$", deck)
+    assert read.CUT_HIGH == {"fast": pytest.approx(3.2e-9), "eco": pytest.approx(4.35e-9)}
 
 
 def test_read_deck_runs_both_modes_with_one_tran_line():
