@@ -250,3 +250,27 @@ devices, and the extracted core flipped at +7.35 fC of bitline charge against -0
 (offset bench without mismatch, tt). The latch rows are now H a b H b a H, the header and the tail in
 three pieces, so that every pair device has a strobe gate beside it; the extracted core flips within
 0.05 fC of the schematic at all five corners.
+
+## Sense core over its 100 fJ budget
+
+Cutting the latch from Cs brought the core's share of a read at tt to 80 fJ on the schematic, but the
+drawn core takes 124 fJ FAST and 127 fJ ECO (read bench, `signoff sim signoff/mimsa.toml read --corner
+tt`; 145 and 153 fJ before the cut), against the core's energy budget of 100 fJ. The latch's own nodes LN and LNB carry 15 fF of
+wire a side in the drawing, because each runs through four channels (output nand gates, pair drains, pair
+gates) and two risers, and with the 4 um pairs' gates and drains they hold some 38 fF a side, more than Cs.
+Three attempts: the first is the drawn core, the other two are schematics that carry the drawing's wire on
+LN and LNB (15 fF a side, `cparasitic`), measured with the read bench's first four reads of each mode at
+tt (reltol 3e-3, chgtol 1e-16, trtol 2.8) beside the drawn design's own schematic as a reference:
+
+| attempt | core, FAST / ECO | source |
+|---|---|---|
+| latch cut from Cs, 4 um pairs and 4 um header (as drawn) | 123.7 / 127.0 fJ | extracted core, whole read bench |
+| reference: the drawn design's schematic with the same wire | 101.7 / 105.0 fJ | schematic, 15 fF a side |
+| pairs at 2 um | 88.8 / 92.1 fJ | schematic, 15 fF a side |
+| pairs and header at 2 um | 82.1 / 85.1 fJ | schematic, 15 fF a side |
+
+The schematic with the drawing's LN wire sits 22 fJ under the extracted core, so the smaller pairs and
+header would land near 104 fJ drawn, and the budget needs LN under about 10 fF of wire as well. Halving the
+pairs also raises their threshold mismatch by 1.4 times, which the offset row (10 mV) and the mismatch
+read at ss_cold would have to absorb. The figure stands in signoff/pending; the next step is a latch row
+with LN and LNB in one channel each and 2 um pairs, drawn and run against offset_sigma and mc_read.
