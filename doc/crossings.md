@@ -7,71 +7,89 @@ that row's limit, whatever corners the row names. The command was:
 
     signoff sim benches/crossings.toml snm leak read rw vbstart --corner fs_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs --samples 0
 
-It exited with 1. A row that names fewer corners is judged here too, for reference.
+It exited with 1. A row that names fewer corners is judged here too, for reference. The
+netlist column says what each run simulated for the sense core: the core extracted from its layout
+(the other blocks from their schematics), or the schematic (every block, or a bench without the core).
 
 | corner | row | bench | value | limit | netlist | status |
 |---|---|---|---|---|---|---|
-| fs_hot_low | function_tt | rw | 32  | at least 32 | schematic | within (row at tt only) |
-| fs_hot_low | function | rw | 32  | at least 32 | schematic | within |
-| fs_hot_low | access_fast | read | 2.436 ns | at most 4 | schematic | within |
-| fs_hot_low | access_eco | read | 3.441 ns | at most 8 | schematic | within |
-| fs_hot_low | swing_eco | read | 175.6 mV | at most 300 | schematic | within |
-| fs_hot_low | energy_fast | read | 0.4014 pJ | at most 0.8 | schematic | within (row at tt only) |
-| fs_hot_low | energy_eco | read | 0.4025 pJ | at most 0.5 | schematic | within (row at tt only) |
+| fs_hot_low | function_tt | rw | 32  | at least 32 | extracted core | within (row at tt only) |
+| fs_hot_low | function | rw | 32  | at least 32 | extracted core | within |
+| fs_hot_low | access_fast | read | 2.458 ns | at most 4 | extracted core | within |
+| fs_hot_low | access_eco | read | 3.445 ns | at most 8 | extracted core | within |
+| fs_hot_low | swing_eco | read | 126.9 mV | at most 300 | extracted core | within |
+| fs_hot_low | energy_fast | read | 0.404 pJ | at most 0.8 | extracted core | within (row at tt only) |
+| fs_hot_low | energy_eco | read | 0.4002 pJ | at most 0.5 | extracted core | within (row at tt only) |
 | fs_hot_low | read_snm | snm | 172.1 mV | at least 130 | schematic | within (row at ff_hot only; run at vdd=1.08) |
-| fs_hot_low | vbgen_current | vbstart | 11.88 uA | at most 15 | configured | within (row at tt only) |
-| fs_hot_low | vb_startup | vbstart | 4.789 us | at most 10 | configured | within |
+| fs_hot_low | vbgen_current | vbstart | 11.88 uA | at most 15 | extracted core | within (row at tt only) |
+| fs_hot_low | vb_startup | vbstart | 4.789 us | at most 10 | extracted core | within |
 | fs_hot_low | hold_leak | leak | 1060 pA | at most 850 | schematic | outside (stretch; row at ff_hot only) |
-| fs_hot_low | eco_settle_to_eco | vbstart | 332.1 ns | at most 1000 | configured | within |
-| fs_hot_low | eco_settle_to_fast | vbstart | 410.8 ns | at most 1000 | configured | within |
-| fs_hot_low | vb_startup_ff_cold | vbstart | 4.802 us | at most 10 | configured | within (row at ff_hot only; run at temp=-40) |
-| fs_hot_low | sae_gap_fast | read | 183 ps | at least 25 | schematic | within |
-| fs_hot_low | sae_gap_eco | read | 181.7 ps | at least 25 | schematic | within |
-| ff_cold_high | function_tt | rw | 32  | at least 32 | schematic | within (row at tt only) |
-| ff_cold_high | function | rw | 32  | at least 32 | schematic | within |
-| ff_cold_high | access_fast | read | 1.168 ns | at most 4 | schematic | within |
-| ff_cold_high | access_eco | read | 1.605 ns | at most 8 | schematic | within |
-| ff_cold_high | swing_eco | read | 164.9 mV | at most 300 | schematic | within |
-| ff_cold_high | energy_fast | read | 0.5998 pJ | at most 0.8 | schematic | within (row at tt only) |
-| ff_cold_high | energy_eco | read | 0.6008 pJ | at most 0.5 | schematic | outside (row at tt only) |
+| fs_hot_low | eco_settle_to_eco | vbstart | 330.2 ns | at most 1000 | extracted core | within |
+| fs_hot_low | eco_settle_to_fast | vbstart | 409.8 ns | at most 1000 | extracted core | within |
+| fs_hot_low | vb_startup_ff_cold | vbstart | 4.802 us | at most 10 | extracted core | within (row at ff_hot only; run at temp=-40) |
+| fs_hot_low | sae_gap_fast | read | 194.4 ps | at least 25 | extracted core | within |
+| fs_hot_low | sae_gap_eco | read | 193.2 ps | at least 25 | extracted core | within |
+| fs_hot_low | restore_wordline_fast | read | 1565 ps | at least 50 | extracted core | within |
+| fs_hot_low | restore_wordline_eco | read | 2527 ps | at least 50 | extracted core | within |
+| fs_hot_low | restore_decision_fast | read | 406.1 ps | at least 0 | extracted core | within |
+| fs_hot_low | restore_decision_eco | read | 388.6 ps | at least 0 | extracted core | within |
+| ff_cold_high | function_tt | rw | 32  | at least 32 | extracted core | within (row at tt only) |
+| ff_cold_high | function | rw | 32  | at least 32 | extracted core | within |
+| ff_cold_high | access_fast | read | 1.182 ns | at most 4 | extracted core | within |
+| ff_cold_high | access_eco | read | 1.611 ns | at most 8 | extracted core | within |
+| ff_cold_high | swing_eco | read | 133.7 mV | at most 300 | extracted core | within |
+| ff_cold_high | energy_fast | read | 0.607 pJ | at most 0.8 | extracted core | within (row at tt only) |
+| ff_cold_high | energy_eco | read | 0.5994 pJ | at most 0.5 | extracted core | outside (row at tt only) |
 | ff_cold_high | read_snm | snm | 227.7 mV | at least 130 | schematic | within (row at ff_hot only; run at vdd=1.08) |
-| ff_cold_high | vbgen_current | vbstart | 8.139 uA | at most 15 | configured | within (row at tt only) |
-| ff_cold_high | vb_startup | vbstart | 4.85 us | at most 10 | configured | within |
+| ff_cold_high | vbgen_current | vbstart | 8.139 uA | at most 15 | extracted core | within (row at tt only) |
+| ff_cold_high | vb_startup | vbstart | 4.851 us | at most 10 | extracted core | within |
 | ff_cold_high | hold_leak | leak | 62.39 pA | at most 850 | schematic | within (stretch; row at ff_hot only) |
-| ff_cold_high | eco_settle_to_eco | vbstart | 461.9 ns | at most 1000 | configured | within |
-| ff_cold_high | eco_settle_to_fast | vbstart | 621.7 ns | at most 1000 | configured | within |
-| ff_cold_high | vb_startup_ff_cold | vbstart | 4.85 us | at most 10 | configured | within (row at ff_hot only; run at temp=-40) |
-| ff_cold_high | sae_gap_fast | read | 82.2 ps | at least 25 | schematic | within |
-| ff_cold_high | sae_gap_eco | read | 81.02 ps | at least 25 | schematic | within |
-| ss_cold_bcs | function_tt | rw | 32  | at least 32 | schematic | within (row at tt only) |
-| ss_cold_bcs | function | rw | 32  | at least 32 | schematic | within |
-| ss_cold_bcs | access_fast | read | 2.837 ns | at most 4 | schematic | within |
-| ss_cold_bcs | access_eco | read | 3.614 ns | at most 8 | schematic | within |
-| ss_cold_bcs | swing_eco | read | 131.3 mV | at most 300 | schematic | within |
-| ss_cold_bcs | energy_fast | read | 0.3664 pJ | at most 0.8 | schematic | within (row at tt only) |
-| ss_cold_bcs | energy_eco | read | 0.3662 pJ | at most 0.5 | schematic | within (row at tt only) |
+| ff_cold_high | eco_settle_to_eco | vbstart | 459.9 ns | at most 1000 | extracted core | within |
+| ff_cold_high | eco_settle_to_fast | vbstart | 621.3 ns | at most 1000 | extracted core | within |
+| ff_cold_high | vb_startup_ff_cold | vbstart | 4.851 us | at most 10 | extracted core | within (row at ff_hot only; run at temp=-40) |
+| ff_cold_high | sae_gap_fast | read | 87.32 ps | at least 25 | extracted core | within |
+| ff_cold_high | sae_gap_eco | read | 86.17 ps | at least 25 | extracted core | within |
+| ff_cold_high | restore_wordline_fast | read | 698.6 ps | at least 50 | extracted core | within |
+| ff_cold_high | restore_wordline_eco | read | 1113 ps | at least 50 | extracted core | within |
+| ff_cold_high | restore_decision_fast | read | 198 ps | at least 0 | extracted core | within |
+| ff_cold_high | restore_decision_eco | read | 190.1 ps | at least 0 | extracted core | within |
+| ss_cold_bcs | function_tt | rw | 32  | at least 32 | extracted core | within (row at tt only) |
+| ss_cold_bcs | function | rw | 32  | at least 32 | extracted core | within |
+| ss_cold_bcs | access_fast | read | 2.821 ns | at most 4 | extracted core | within |
+| ss_cold_bcs | access_eco | read | 3.601 ns | at most 8 | extracted core | within |
+| ss_cold_bcs | swing_eco | read | 106.4 mV | at most 300 | extracted core | within |
+| ss_cold_bcs | energy_fast | read | 0.3717 pJ | at most 0.8 | extracted core | within (row at tt only) |
+| ss_cold_bcs | energy_eco | read | 0.368 pJ | at most 0.5 | extracted core | within (row at tt only) |
 | ss_cold_bcs | read_snm | snm | 248.4 mV | at least 130 | schematic | within (row at ff_hot only; run at vdd=1.08) |
-| ss_cold_bcs | vbgen_current | vbstart | 8.709 uA | at most 15 | configured | within (row at tt only) |
-| ss_cold_bcs | vb_startup | vbstart | 4.788 us | at most 10 | configured | within |
+| ss_cold_bcs | vbgen_current | vbstart | 8.709 uA | at most 15 | extracted core | within (row at tt only) |
+| ss_cold_bcs | vb_startup | vbstart | 4.788 us | at most 10 | extracted core | within |
 | ss_cold_bcs | hold_leak | leak | 5.423 pA | at most 850 | schematic | within (stretch; row at ff_hot only) |
-| ss_cold_bcs | eco_settle_to_eco | vbstart | 337.6 ns | at most 1000 | configured | within |
-| ss_cold_bcs | eco_settle_to_fast | vbstart | 454.3 ns | at most 1000 | configured | within |
-| ss_cold_bcs | vb_startup_ff_cold | vbstart | 4.788 us | at most 10 | configured | within (row at ff_hot only; run at temp=-40) |
-| ss_cold_bcs | sae_gap_fast | read | 206.7 ps | at least 25 | schematic | within |
-| ss_cold_bcs | sae_gap_eco | read | 201.9 ps | at least 25 | schematic | within |
-| ff_hot_wcs | function_tt | rw | 32  | at least 32 | schematic | within (row at tt only) |
-| ff_hot_wcs | function | rw | 32  | at least 32 | schematic | within |
-| ff_hot_wcs | access_fast | read | 1.401 ns | at most 4 | schematic | within |
-| ff_hot_wcs | access_eco | read | 2.106 ns | at most 8 | schematic | within |
-| ff_hot_wcs | swing_eco | read | 225.1 mV | at most 300 | schematic | within |
-| ff_hot_wcs | energy_fast | read | 0.6507 pJ | at most 0.8 | schematic | within (row at tt only) |
-| ff_hot_wcs | energy_eco | read | 0.6541 pJ | at most 0.5 | schematic | outside (row at tt only) |
+| ss_cold_bcs | eco_settle_to_eco | vbstart | 335.6 ns | at most 1000 | extracted core | within |
+| ss_cold_bcs | eco_settle_to_fast | vbstart | 453.5 ns | at most 1000 | extracted core | within |
+| ss_cold_bcs | vb_startup_ff_cold | vbstart | 4.788 us | at most 10 | extracted core | within (row at ff_hot only; run at temp=-40) |
+| ss_cold_bcs | sae_gap_fast | read | 219.3 ps | at least 25 | extracted core | within |
+| ss_cold_bcs | sae_gap_eco | read | 213.5 ps | at least 25 | extracted core | within |
+| ss_cold_bcs | restore_wordline_fast | read | 1458 ps | at least 50 | extracted core | within |
+| ss_cold_bcs | restore_wordline_eco | read | 2232 ps | at least 50 | extracted core | within |
+| ss_cold_bcs | restore_decision_fast | read | 163.1 ps | at least 0 | extracted core | within |
+| ss_cold_bcs | restore_decision_eco | read | 167.8 ps | at least 0 | extracted core | within |
+| ff_hot_wcs | function_tt | rw | 32  | at least 32 | extracted core | within (row at tt only) |
+| ff_hot_wcs | function | rw | 32  | at least 32 | extracted core | within |
+| ff_hot_wcs | access_fast | read | 1.415 ns | at most 4 | extracted core | within |
+| ff_hot_wcs | access_eco | read | 2.11 ns | at most 8 | extracted core | within |
+| ff_hot_wcs | swing_eco | read | 152.3 mV | at most 300 | extracted core | within |
+| ff_hot_wcs | energy_fast | read | 0.6521 pJ | at most 0.8 | extracted core | within (row at tt only) |
+| ff_hot_wcs | energy_eco | read | 0.6462 pJ | at most 0.5 | extracted core | outside (row at tt only) |
 | ff_hot_wcs | read_snm | snm | 180.9 mV | at least 130 | schematic | within (row at ff_hot only; run at vdd=1.08) |
-| ff_hot_wcs | vbgen_current | vbstart | 11.15 uA | at most 15 | configured | within (row at tt only) |
-| ff_hot_wcs | vb_startup | vbstart | 4.847 us | at most 10 | configured | within |
+| ff_hot_wcs | vbgen_current | vbstart | 11.15 uA | at most 15 | extracted core | within (row at tt only) |
+| ff_hot_wcs | vb_startup | vbstart | 4.847 us | at most 10 | extracted core | within |
 | ff_hot_wcs | hold_leak | leak | 4193 pA | at most 850 | schematic | outside (stretch; row at ff_hot only) |
-| ff_hot_wcs | eco_settle_to_eco | vbstart | 436.1 ns | at most 1000 | configured | within |
-| ff_hot_wcs | eco_settle_to_fast | vbstart | 549.2 ns | at most 1000 | configured | within |
-| ff_hot_wcs | vb_startup_ff_cold | vbstart | 4.866 us | at most 10 | configured | within (row at ff_hot only; run at temp=-40) |
-| ff_hot_wcs | sae_gap_fast | read | 90.45 ps | at least 25 | schematic | within |
-| ff_hot_wcs | sae_gap_eco | read | 89.87 ps | at least 25 | schematic | within |
+| ff_hot_wcs | eco_settle_to_eco | vbstart | 434.1 ns | at most 1000 | extracted core | within |
+| ff_hot_wcs | eco_settle_to_fast | vbstart | 548.2 ns | at most 1000 | extracted core | within |
+| ff_hot_wcs | vb_startup_ff_cold | vbstart | 4.866 us | at most 10 | extracted core | within (row at ff_hot only; run at temp=-40) |
+| ff_hot_wcs | sae_gap_fast | read | 96.1 ps | at least 25 | extracted core | within |
+| ff_hot_wcs | sae_gap_eco | read | 95.64 ps | at least 25 | extracted core | within |
+| ff_hot_wcs | restore_wordline_fast | read | 937.2 ps | at least 50 | extracted core | within |
+| ff_hot_wcs | restore_wordline_eco | read | 1620 ps | at least 50 | extracted core | within |
+| ff_hot_wcs | restore_decision_fast | read | 351.7 ps | at least 0 | extracted core | within |
+| ff_hot_wcs | restore_decision_eco | read | 342.5 ps | at least 0 | extracted core | within |
