@@ -19,8 +19,9 @@ import measure
 RANGE = 6e-15        # coulombs each way: about 48 mV on the line at tt, near ten sigma
 STEPS = 7            # halvings after the two ends: a bracket of 0.8 mV at tt, the figure at its middle
 START = 0.5e-9       # CLK rises after this reset phase
-HIGH = 3.5e-9        # clock high: SAE comes 1.3 ns after CLK at tt; a latch started 0.05 fC off its flip point
-                     # took over 2.2 ns to decide on the extracted core
+HIGH = 2.2e-9        # clock high: SAE comes 1.3 ns after CLK at tt, and the latch decides within 0.6 ns
+SLOW_HIGH = 5e-9     # a run still undecided then is run again this long: on the extracted core a latch
+                     # started 0.05 fC off its flip point took over 2.2 ns
 MAX_STEP = 20e-12    # longest step: the latch regenerates on some 15 fF a side, which the default charge
                      # tolerance lets a longer step cross
 RAMP = 10e-12        # edges of the charge's current
@@ -158,16 +159,19 @@ def simulate(session, charge, vdd, window=None):
         session.command(f"alter @iblb[pwl] = {pulse(max(-charge, 0.0), window)}")
     elif charge:
         raise measure.MeasureError("a charge with no window to take it in")
-    session.command(f"tran 20p {START + HIGH:.4e} 0 {MAX_STEP:.4e}")
-    wave = {name: session.vector(name) for name in ("time", *PROBES)}
-    time = wave["time"]
+    for high_time in (HIGH, SLOW_HIGH):
+        session.command(f"tran 20p {START + high_time:.4e} 0 {MAX_STEP:.4e}")
+        wave = {name: session.vector(name) for name in ("time", *PROBES)}
+        time = wave["time"]
+        at = time.searchsorted(time[-1] - 0.05e-9)
+        high, low = max(wave["q"][at], wave["qb"][at]), min(wave["q"][at], wave["qb"][at])
+        if high >= 0.75 * vdd and low <= 0.25 * vdd:
+            break
+    else:
+        raise measure.MeasureError(f"undecided at the end of CLK high: q {wave['q'][at]:.3f} V, qb {wave['qb'][at]:.3f} V")
     rise = measure.crossing(time, wave["xfer"], vdd / 2, True, START, time[-1])
     if rise is None:
         raise measure.MeasureError("XFER never rose")
-    at = time.searchsorted(time[-1] - 0.05e-9)
-    high, low = max(wave["q"][at], wave["qb"][at]), min(wave["q"][at], wave["qb"][at])
-    if high < 0.75 * vdd or low > 0.25 * vdd:
-        raise measure.MeasureError(f"undecided at the end of CLK high: q {wave['q'][at]:.3f} V, qb {wave['qb'][at]:.3f} V")
     difference = np.interp(rise, time, wave["bl"] - wave["blb"])
     return int(wave["q"][at] > wave["qb"][at]), difference, wave
 
