@@ -67,12 +67,12 @@ vexp expq 0 pwl(0 0 10.9n 0 10.95n {vdd})
 * each run ends once CLK has fallen after the second read; ECO rises by alter, which keeps the parse
 .control
 save v(clk) v(q) v(qb) v(expq) v(xcore.sn) v(xcore.snb) v(sae)
-tran 100p 17.5n
+tran 100p 17.5n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata mc_fast.txt v(clk) v(q) v(qb) v(expq) v(xcore.sn) v(xcore.snb) v(sae)
 alter veco dc = supply
-tran 100p 17.5n
+tran 100p 17.5n 0 0.5n
 wrdata mc_eco.txt v(clk) v(q) v(qb) v(expq) v(xcore.sn) v(xcore.snb) v(sae)
 .endc
 .end

@@ -17,7 +17,8 @@ import numpy as np
 import measure
 
 RANGE = 6e-15        # coulombs each way: about 48 mV on the line at tt, near ten sigma
-STEPS = 7            # halvings after the two ends: a bracket of 0.8 mV at tt, the figure at its middle
+STEPS = 6            # halvings after the two ends: a bracket of 1.6 mV at tt, the figure at its middle, so
+                     # under 0.8 mV off, which adds 0.5 mV rms to a spread of 5 mV in quadrature
 START = 0.5e-9       # CLK rises after this reset phase
 HIGH = 2.2e-9        # clock high: SAE comes 1.3 ns after CLK at tt, and the latch decides within 0.6 ns
 SLOW_HIGH = 5e-9     # a run still undecided then is run again this long: on the extracted core a latch

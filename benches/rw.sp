@@ -4,8 +4,9 @@
 .include rw_stimulus.spice
 
 * the latch regenerates on some 15 fF a side: at the default charge tolerance (10 fC) the step control
-* ignores those nodes, steps over the decision and can settle the latch the wrong way
-.options chgtol=1e-15
+* ignores those nodes, steps over the decision and can settle the latch the wrong way; with chgtol 1e-15
+* a reltol of 2e-3 read all 32 at the five corners in 0.7 of the time of the default
+.options reltol=2e-3 chgtol=1e-15
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
