@@ -3,8 +3,9 @@
 .csparam supply={vdd}
 
 * the latch regenerates on some 15 fF a side: at the default charge tolerance (10 fC) the step control
-* ignores those nodes and can step over the decision
-.options chgtol=1e-15
+* ignores those nodes and can step over the decision; the direct operating point never converges here,
+* so gmin stepping starts at once
+.options chgtol=1e-15 noopiter
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}

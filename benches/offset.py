@@ -37,6 +37,8 @@ vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 vddwl vddwl 0 {{vdd}}
+* the direct operating point never converges here and every run repeats it: go to gmin stepping at once
+.options noopiter
 vclk clks 0 pwl(0 0 {start:.4e} 0 {rise:.4e} {{vdd}})
 rclk clks clk 1k
 vlow lows 0 0

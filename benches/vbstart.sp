@@ -50,8 +50,9 @@ save v(eco) i(VVDDB_SLOW)
 + v(vddb_slow) v(vb_slow) v(vtap_slow) v(xslow.xvb.sub)
 + v(vddb_fast) v(vb_fast) v(vtap_fast) v(xfast.xvb.sub)
 + v(vddb_zero) v(vb_zero) v(vtap_zero) v(xzero.xvb.sub)
-* a 20 ns step bound gives the start-up and settling times of a 10 ns bound within 0.5 % in half the time
-tran 2n 118u 0 20n
+* a 40 ns step bound gives the latest start-up of a 10 ns bound within 0.1 %, the other two starts within
+* 5 % and the settling times within 2 % (tt), in a quarter of the time
+tran 2n 118u 0 40n
 * the start-up nodes by names of their own: the extracted core renames inner nets
 let sub_slow = v(xslow.xvb.sub)
 let sub_fast = v(xfast.xvb.sub)
