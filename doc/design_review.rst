@@ -4,8 +4,8 @@ Design review
 The plan of the MIMSA slice was reviewed three times: twice before and during the first circuit, by
 working failing cases by hand from the specification and the plan, and once on the whole slice at five
 corners on the schematic, before the core was drawn. The read-path model and its faults were reviewed
-once more, on the drawn core. Each case below held for the design as it then
-stood. The fix went into the plan or the circuit, and the last column names the bench, row or run that
+once more, on the drawn core, and the drawn core itself once more at five corners. Each case below held
+for the design as it then stood. The fix went into the plan or the circuit, and the last column names the bench, row or run that
 covers it, with its figure.
 
 Severity is *fatal* where the slice misreads or a limit of the specification is missed, *major* where a
@@ -14,7 +14,9 @@ budget is missed with margin left, and *minor* where only a bench or a figure wo
 Unless a row says otherwise, figures are from the extracted core (colmux, preamp, latch and Vb
 generator drawn, capacitance extracted; the columns, write driver and sense-enable chain from their
 schematics with estimated wire loads), made by ``signoff run signoff/mimsa.toml`` over tt, ss_cold,
-ss_hot, ff_hot and sf_cold ("all five corners"). "tt" figures come from the same run.
+ss_hot, ff_hot and sf_cold ("all five corners"). "tt" figures come from the same run. The figures of
+each review come from the run made when it was closed; the fourth review's come from the run on the
+present design, with the restore and the cut latch, and the earlier rows keep theirs.
 
 The read bench gives a mode's figures only when every read is right and in time on both outputs and the
 sequence holds: XFER rises after the wordline reaches 50 %, SAE rises after XFER falls, RST rises after
@@ -299,3 +301,90 @@ each planted slip was run before it was kept.
        right at ss_cold. A longer XFER window would cost access time.
      - model: gain_fast 0.631 (ss_cold) to 0.747 (ff_hot); offset_sigma and mc_read.
 
+Fourth review
+-------------
+
+This review ran the drawn core extracted at the five corners, read the netlists and the read waves, and
+ran CI on a fresh clone. Its cases led to the restore after the read and the latch cut from its sense
+capacitors. The findings on ECO's transfer and window and on the chain's energy are not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The lines floated for all of CLK high. At ff_hot the 127 off cells' pass gates pulled the 0-side line
+       down by 994 mV in 1 us of CLK high, against the 300 mV ECO swing limit, and the datasheet capped CLK
+       high at 50 ns.
+     - fatal
+     - A restore tap three stages after SAE lets PCHB fall again once the latch has decided, and the
+       lines are held at VDD for the rest of CLK high. A write has no SAE and so no restore. The
+       datasheet has no upper limit on CLK high.
+     - read: reads 6 and 7 of each mode hold CLK high for 1 us at all five corners, and swing_eco is the
+       lowest point of the line over every read's CLK high: swing_eco 82 mV (ss_cold) to 188 mV (ff_hot), and 188 mV at ff_hot from the 1 us reads alone (limit 300 mV). Rows restore_wordline_fast and
+       restore_wordline_eco (PCHB at least 50 ps after the wordline is below 10 %): at least 971 ps FAST and 1651 ps ECO (ff_hot). Rows
+       restore_decision_fast and restore_decision_eco (PCHB after the output's 50 % point): at least 115 ps FAST and 127 ps ECO (ss_cold).
+   * - W2
+     - The latch charged a 30 fF sense capacitor to VDD in every read (about 45 fJ), and its output nands
+       saw the slow sense-node edge. The chain, core and columns cost the same in both modes.
+     - major
+     - Open in part. Two switches that SAEB opens cut the latch's nodes LN and LNB from SN and SNB as SAE
+       rises, and LN and LNB drive the output nands. The chain's energy and ECO's own window are not
+       changed here.
+     - read: core 124 fJ FAST and 127 fJ ECO at tt against the 100 fJ budget, which the drawn core misses (signoff/pending,
+       doc/failures.md with three attempts). Energy 0.486 pJ FAST and 0.481 pJ ECO at tt (limits 0.8 and 0.5 pJ).
+   * - W4
+     - doc/crossings.md labelled runs on the extracted core "schematic".
+     - minor
+     - The netlist column names what each run simulated for the sense core, read from the run's netlists.
+     - tests/test_crossings.py; doc/crossings.md from ``make crossings``.
+   * - W5
+     - The read bench's idle current averaged whatever samples fell in its window, and a deck with another
+       data pattern had none there.
+     - minor
+     - Currents and energies are integrated by trapezoids with the window's ends interpolated
+       (measure.average), so every window has a value.
+     - tests/test_measure.py and tests/test_benches.py on thinned waves with no sample inside the window.
+   * - W6
+     - Access was not judged under mismatch: the slowest of the 40 mcread samples at ss_cold read in
+       3.28 ns against 2.95 ns nominal.
+     - major
+     - mcread prints each sample's FAST and ECO access (the slower of its two reads).
+     - Rows mc_access_fast and mc_access_eco (40 samples at ss_cold, 4.0 and 8.0 ns): FAST 2.78 to 3.00 ns and ECO 3.57 to 3.78 ns over the 40 samples, every read right (mc_read).
+   * - W7
+     - CI took 1691 s and 163 CPU-minutes on a fresh clone, over its budget of 20 minutes and 120
+       CPU-minutes.
+     - major
+     - Open in part. The read bench runs at reltol 3e-3 with chgtol 1e-16 and trtol 2.8, which keeps access, SAE gap,
+       swing and block energy within 3 ps, 2 ps, 2 mV and 2 % of a reltol 1e-4 run in 0.42 of its
+       iterations. The model bench reads the slice only in FAST up to read 2 and uses four charges. The
+       offset bench takes 3.5 ns of CLK high and seven halvings, mcread one column, vbstart a 20 ns step
+       bound. The fault pass_gate_long aims at the model bench.
+     - Open. README: two fresh-clone runs took 1188 s with 122 CPU-minutes and 1274 s with 131
+       CPU-minutes, against 163 before; signoff/pending (ci_time).
+   * - W8
+     - A restore tap alone would leave the lines unprecharged after a write or when CLK falls before the
+       tap.
+     - fatal
+     - PCHB falls at the restore tap or at CLK fall, whichever comes first; a write takes none.
+     - rw: reads_ok 32 of 32 at all five corners, each write followed by a read of the adjacent row.
+       read: read 8 holds CLK high for 3.2 ns FAST and 4.35 ns ECO, just over the slowest access, so
+       that at ss_hot CLK's fall precharges before the tap; read 9 reads the other value after it.
+   * - W10
+     - Two reads with 1 us of CLK high would add 2 us a corner at a 10 ps step.
+     - minor
+     - The 1 us spans run with a 50 ns step bound, and the long CLK high shares its reads with the long
+       CLK low.
+     - CI time (W7).
+   * - W11
+     - With the restore, PCHB supplies the off cells' leakage for the whole of CLK high, so an energy
+       taken over a long period grows with CLK high.
+     - minor
+     - Energy per read stays one 9 ns period after a previous read. The read bench prints the slice's
+       supply current over the last 100 ns of 1 us of CLK high and of CLK low.
+     - read: leakage 0.95 uA with CLK high and 0.90 uA with CLK low at ff_hot, 8.2 and 7.3 nA at tt (FAST); the datasheet gives leakage power at tt and ff_hot.

@@ -5,7 +5,8 @@ Four muxed 6T bitline pairs share one charge-transfer sense amplifier. The PMOS 
 gates at a replica-biased VB, moves each bitline's charge onto small sense capacitors until the line
 reaches VTAP, so the line that the cell pulled down leaves its sense node lower. A static pin ECO raises
 VB, which shrinks the bitline swing, and selects a later sense-enable tap. FAST gives the shortest
-access.
+access. The latch regenerates on its own nodes, cut from the sense capacitors as SAE rises, and once it
+has decided a restore tap of the chain precharges the bitlines again for the rest of CLK high.
 
 ```
            WL0..15 (bank row driver)
@@ -47,27 +48,38 @@ model's (model/readpath.py), from the block benches of the bench model in the sa
 
 | row | limit | model, worst | schematic, tt | extracted, tt | extracted, worst of the corners run | bench |
 |---|---|---|---|---|---|---|
-| function_tt | 32 reads right | | 32 | 32 | tt | rw |
+| function_tt | 32 reads right | | | 32 | tt | rw |
 | function | 32 reads right | | | 32 | 32 at all five | rw |
-| access_fast | at most 4.0 ns | 3.08 ns at ss_hot | 1.62 ns | 1.82 ns | 3.07 ns at ss_hot | read |
-| access_eco | at most 8.0 ns | 4.24 ns at ss_hot | 2.31 ns | 2.51 ns | 4.29 ns at ss_hot | read |
-| swing_eco | at most 300 mV | | 150.5 mV | 157.0 mV | 258.3 mV at ff_hot | read |
-| energy_fast | at most 0.8 pJ | | 0.427 pJ | 0.483 pJ | tt only | read |
-| energy_eco | at most 0.5 pJ | | 0.425 pJ | 0.484 pJ | tt only | read |
-| offset_sigma | at most 10 mV | 7.71 mV at tt (Pelgrom) | | 5.44 mV (40 samples) | tt only | offset |
+| access_fast | at most 4.0 ns | 3.06 ns at ss_hot | 1.61 ns | 1.83 ns | 3.06 ns at ss_hot | read |
+| access_eco | at most 8.0 ns | 4.21 ns at ss_hot | 2.28 ns | 2.51 ns | 4.24 ns at ss_hot | read |
+| swing_eco | at most 300 mV | | 112.9 mV | 122.3 mV | 187.8 mV at ff_hot | read |
+| energy_fast | at most 0.8 pJ | | 0.418 pJ | 0.486 pJ | tt only | read |
+| energy_eco | at most 0.5 pJ | | 0.409 pJ | 0.481 pJ | tt only | read |
+| offset_sigma | at most 10 mV | 8.32 mV at tt (Pelgrom) | | 5.36 mV (40 samples) | tt only | offset |
 | read_snm | at least 130 mV | | | | 180.9 mV, ff_hot at 1.08 V (bitcell schematic) | snm |
-| vbgen_current | at most 15 uA | | 9.45 uA | 9.41 uA | tt only | vbstart |
-| vb_startup | at most 10 us | | 4.81 us | 4.82 us | 4.83 us at ff_hot | vbstart |
+| vbgen_current | at most 15 uA | | | 9.41 uA | tt only | vbstart |
+| vb_startup | at most 10 us | | | 4.82 us | 4.83 us at ff_hot | vbstart |
 | mc_read | 4 reads right in all 40 samples | | | | 4 in all 40, ss_cold | mcread |
-| eco_settle_to_eco | at most 1000 ns (own row) | | 376 ns | 404 ns | 683 ns at ss_cold | vbstart |
-| eco_settle_to_fast | at most 1000 ns (own row) | | 477 ns | 519 ns | 916 ns at ss_cold | vbstart |
+| mc_access_fast | at most 4.0 ns in all 40 samples (own row) | | | | 3.00 ns, ss_cold | mcread |
+| mc_access_eco | at most 8.0 ns in all 40 samples (own row) | | | | 3.78 ns, ss_cold | mcread |
+| eco_settle_to_eco | at most 1000 ns (own row) | | | 395 ns | 679 ns at ss_cold | vbstart |
+| eco_settle_to_fast | at most 1000 ns (own row) | | | 516 ns | 914 ns at ss_cold | vbstart |
 | vb_startup_ff_cold | at most 10 us (own row) | | | | 4.84 us, ff_hot at -40 C | vbstart |
-| sae_gap_fast | at least 25 ps (own row) | | 89.5 ps | 130.0 ps | 89.7 ps at ff_hot | read |
-| sae_gap_eco | at least 25 ps (own row) | | 88.8 ps | 128.5 ps | 89.3 ps at ff_hot | read |
-| model_fast | at most 10 % | 0.36 % at ss_cold (0.01 % at tt), against the extracted read | | | | model |
-| signal_margin | at least 6 sigma (own row) | 8.57 at ss_cold, 11.5 at ss_hot | | | | model |
+| sae_gap_fast | at least 25 ps (own row) | | 94.2 ps | 137.9 ps | 95.4 ps at ff_hot | read |
+| sae_gap_eco | at least 25 ps (own row) | | 93.4 ps | 136.4 ps | 95.1 ps at ff_hot | read |
+| restore_wordline_fast | at least 50 ps (own row) | | 1026 ps | 1087 ps | 971 ps at ff_hot | read |
+| restore_wordline_eco | at least 50 ps (own row) | | 1680 ps | 1746 ps | 1651 ps at ff_hot | read |
+| restore_decision_fast | at least 0 ps (own row) | | 436 ps | 273 ps | 115 ps at ss_cold | read |
+| restore_decision_eco | at least 0 ps (own row) | | 430 ps | 261 ps | 127 ps at ss_cold | read |
+| model_fast | at most 10 % | 2.34 % at ss_cold (0.58 % at tt), against the extracted read | | | | model |
+| signal_margin | at least 6 sigma (own row) | 8.43 at ss_cold, 11.2 at ss_hot | | | | model |
+| signal_fast | at least 60 mV (own row) | 80.4 mV at ss_cold, 107.0 mV at ss_hot | | | | model |
 | hold_leak (stretch) | at most 850 pA a bit | | | | 4193 pA at ff_hot, unmet (bitcell schematic) | leak |
-| pfail_fast (stretch) | at most 1e-6 | 5.1e-18 at ss_cold, 7.8e-31 at ss_hot | | | | model |
+| pfail_fast (stretch) | at most 1e-6 | 1.8e-17 at ss_cold, 3.5e-29 at ss_hot | | | | model |
+
+The read bench also prints the energy by block. At tt the sense core takes 124 fJ FAST and 127 fJ ECO
+(extracted), over its budget of 100 fJ, and stands in signoff/pending with three attempts
+(doc/failures.md); on the schematic it takes 80 fJ.
 
 `signoff run signoff/sense_core.toml` judges the drawn core alone: the kit's DRC deck with no error, an
 LVS match against the core's schematic without its wire estimates, and the row core_startup (vbstart on
@@ -81,14 +93,16 @@ and recorded in doc/crossings.md, misses included.
 
 The read-path model is model/readpath.py, a short module of the read's equations (cell window, line
 signal, transfer, latch regeneration, offset, noise and failure probability). benches/model.py measures
-its inputs at each corner from block benches and runs the read bench's deck beside it for the error.
+its inputs at each corner from block benches, and runs the read bench's deck up to its third read in FAST
+beside them for the model's error. The record below was made before the latch was cut from Cs and has
+not been run again.
 `make record` runs the block benches over supply (1.0 to 1.4 V), temperature (-40 to 125 C) and the five
 process corners, outside CI, and keeps the model's access and failure probability in doc/record.md,
 failed and out-of-range points included.
 
 Planted faults are [[fault]] entries of the configurations, each a patch in tests/faults/ applied to a
 copy: startup_removed (the Vb generator's start-up injector deleted; fails vb_startup) and pass_gate_long
-(a cell pass gate entered at 1.3 um; its read current and the model's margin fall, and signal_margin
+(a cell pass gate entered at 1.3 um; its read current and the model's line signal fall, and signal_fast
 fails) in signoff/mimsa.toml, and latch_gate_crossed (a latch gate drawn on the wrong net; fails lvs) in
 signoff/sense_core.toml. MIMSA has no logic, so it has no logic fault and no digital flow.
 
@@ -139,12 +153,19 @@ make record     # the model's record over supply, temperature and process, into 
 make plots      # the datasheet's plots from fresh runs, into doc/plots/ (runs make record first)
 ```
 
-On a clean clone `make plots`, the record included, took 83 minutes on 8 cores; `make record` alone
-takes about an hour.
+On a clean clone `make plots`, the record included, took 83 minutes on 8 cores, when the access plot
+still came from the model bench alone; it has not been timed since it runs the read bench at the five
+corners. `make record` alone takes about an hour. read.png and access.png were last drawn by
+doc/plots/plots.py from the run folders of `signoff run signoff/mimsa.toml` (CI), not by `make plots`.
 
 The README's test command is `make test`, with build/venv/bin first on PATH.
 
-`.ci/run` builds everything from a clean tree, runs `make test` and prints signoff/pending. On a fresh
-clone with an empty HOME it took 1691 s on 8 cores (163 CPU-minutes), over the plan's budget of 120
-CPU-minutes: the model bench and its fault add about 70. It ends SIGNOFF PASS for both configurations;
-signoff/pending holds only the stretch row hold_leak, which gates nothing.
+`.ci/run` builds everything from a clean tree, runs `make test` and prints signoff/pending. It ends
+SIGNOFF PASS for both configurations. Two runs on fresh clones with an empty HOME, on 8 cores and the same
+commit but for the last three bench settings (vbstart's step bound, the operating point of offset and
+mcread), took 1188 s with 122 CPU-minutes and then 1274 s with 131 CPU-minutes: over the plan's budget of
+20 minutes and 120 CPU-minutes. The second run was slower by 11 to 20 % in the benches that the two runs
+share unchanged (rw, read, model), so the machine itself moves the figure by that much. The runs' largest shares were rw (29 to 33 CPU-minutes), offset (27), read (21 to 25),
+mcread (14 to 17) and model (14 to 15). On 2 cores the same work would take about 66 minutes, within CI's
+120. signoff/pending holds the stretch row hold_leak, which gates nothing, and two open budgets,
+core_energy and ci_time.
