@@ -9,6 +9,7 @@ opposite ways; the figure is v(bl) - v(blb) when XFER rises, between the last ch
 
 import ctypes
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,8 +38,6 @@ vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 vddwl vddwl 0 {{vdd}}
-* the direct operating point never converges here and every run repeats it: go to gmin stepping at once
-.options noopiter
 vclk clks 0 pwl(0 0 {start:.4e} 0 {rise:.4e} {{vdd}})
 rclk clks clk 1k
 vlow lows 0 0
@@ -113,9 +112,28 @@ class Session:
         for line in (Path(folder) / ".spiceinit").read_text().splitlines():
             if line.strip() and not line.lstrip().startswith("*"):
                 self.command(os.path.expandvars(line.strip()))
+        self.load(lines)
+
+    def load(self, lines):
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         self.lib.ngSpice_Circ(array)
         self.check("loading the deck")
+
+    def operating_point(self):
+        """{node: voltage} of the operating point, the simulator's own inner nodes left out."""
+        self.command("op")
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        plot = self.lib.ngSpice_CurPlot()
+        names, index = [], 0
+        found = self.lib.ngSpice_AllVecs(plot)
+        while found[index]:
+            names.append(found[index].decode())
+            index += 1
+        nodes = [name for name in names if re.fullmatch(r"[a-z][\w.]*", name)]
+        if not nodes:
+            raise measure.MeasureError("the operating point has no node voltages")
+        return {name: float(self.vector(name)[0]) for name in nodes}
 
     def _print(self, text, _id, _user):
         self.text.append(text.decode(errors="replace"))
@@ -186,9 +204,15 @@ def main():
     held = "\n".join(f"xh{row} wl{row} vddwl 0 wlheld" for row in range(16))
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=Path.cwd(),
                        held=held, cells=cells, start=START, rise=START + 50e-12)
-    (folder / "offset.sp").write_text(deck)
     os.chdir(folder)
     session = Session(deck.split("\n"))
+    # every run repeats the same operating point, which takes the simulator some 900 iterations from
+    # scratch: found once, it is handed back as nodesets, and each run's takes a few
+    nodes = session.operating_point()
+    nodesets = [f"+ v({name})={value:.9g}" for name, value in sorted(nodes.items())]
+    deck = deck.replace("\n.end", "\n.nodeset\n" + "\n".join(nodesets) + "\n.end")
+    (folder / "offset.sp").write_text(deck)
+    session.load(deck.split("\n"))
     session.command(f"save {' '.join(PROBES)}")
     # no charge: the edges that bound the charge, and the decision at the range's middle
     decision, difference, wave = simulate(session, 0.0, vdd)
