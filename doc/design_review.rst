@@ -363,10 +363,13 @@ capacitors. The findings on ECO's transfer and window and on the chain's energy 
      - Open in part. The read bench runs at reltol 3e-3 with chgtol 1e-16 and trtol 2.8, which keeps access, SAE gap,
        swing and block energy within 3 ps, 2 ps, 2 mV and 2 % of a reltol 1e-4 run in 0.42 of its
        iterations. The model bench reads the slice only in FAST up to read 2 and uses four charges. The
-       offset bench takes 3.5 ns of CLK high and seven halvings, mcread one column, vbstart a 20 ns step
-       bound. The fault pass_gate_long aims at the model bench.
-     - Open. README: two fresh-clone runs took 1188 s with 122 CPU-minutes and 1274 s with 131
-       CPU-minutes, against 163 before; signoff/pending (ci_time).
+       offset bench finds its operating point once and starts every run from it (nodesets), takes six
+       halvings and 2.2 ns of CLK high with a 5 ns rerun of an undecided charge. mcread runs one
+       column, vbstart a 40 ns step bound, rw reltol 2e-3 with chgtol 1e-15, and the fault
+       startup_removed one vbstart run (vb_startup_ff_cold).
+     - Open. README: the last fresh-clone run took 1189 s and 120.9 CPU-minutes (1691 s and 163 before),
+       at the budget's edge, and the same benches vary by 11 to 20 % between runs; signoff/pending
+       (ci_time).
    * - W8
      - A restore tap alone would leave the lines unprecharged after a write or when CLK falls before the
        tap.

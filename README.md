@@ -161,11 +161,12 @@ doc/plots/plots.py from the run folders of `signoff run signoff/mimsa.toml` (CI)
 The README's test command is `make test`, with build/venv/bin first on PATH.
 
 `.ci/run` builds everything from a clean tree, runs `make test` and prints signoff/pending. It ends
-SIGNOFF PASS for both configurations. Two runs on fresh clones with an empty HOME, on 8 cores and the same
-commit but for the last three bench settings (vbstart's step bound, the operating point of offset and
-mcread), took 1188 s with 122 CPU-minutes and then 1274 s with 131 CPU-minutes: over the plan's budget of
-20 minutes and 120 CPU-minutes. The second run was slower by 11 to 20 % in the benches that the two runs
-share unchanged (rw, read, model), so the machine itself moves the figure by that much. The runs' largest shares were rw (29 to 33 CPU-minutes), offset (27), read (21 to 25),
-mcread (14 to 17) and model (14 to 15). On 2 cores the same work would take about 66 minutes, within CI's
-120. signoff/pending holds the stretch row hold_leak, which gates nothing, and two open budgets,
-core_energy and ci_time.
+SIGNOFF PASS for both configurations. The last run on a fresh clone with an empty HOME took 1189 s on
+8 cores and 120.9 CPU-minutes, against the budget of 20 minutes and 120 CPU-minutes. The two runs before
+it, on the same design with the offset bench, vbstart and mcread not yet cut down, took 1188 s with 122
+CPU-minutes and 1274 s with 131 CPU-minutes. The benches that those runs share unchanged (rw, read,
+model) took 11 to 20 % longer in one run than in another, so the machine moves the figure by that much,
+and the budget is not shown with margin. The largest shares of the last run were rw (32 CPU-minutes),
+read (24), offset (20), mcread (16) and model (15). On 2 cores the same work would take about an hour,
+within CI's 120 minutes. signoff/pending holds the stretch row hold_leak, which gates nothing, and two
+open budgets, core_energy and ci_time.
