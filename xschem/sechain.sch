@@ -556,7 +556,7 @@ C {lab_pin.sym} 100 2790 0 0 {name=l410 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 2760 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 300 2730 0 0 {name=l411 lab=RST}
 C {lab_pin.sym} 300 2790 0 0 {name=l412 lab=VSS}
-T {restore tap: three stages after SAE, so that PCHB falls again once the latch has decided (0.5 to 0.9 ns after the output); a write has no SAE and no restore} -300 2920 0 0 0.3 0.3 {}
+T {restore tap: three stages after SAE, so that PCHB falls again once the latch has decided (0.12 to 0.46 ns after the output, extracted core, five corners); a write has no SAE and no restore} -300 2920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2420 0 0 {name=M102 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 2420 0 0 {name=l413 lab=RES}
 C {lab_pin.sym} 1720 2390 2 0 {name=l414 lab=VDD}
