@@ -140,7 +140,9 @@ extra time.
 | mismatch read, both modes | 4 of 4 in all 40 samples | 4 | extracted, mcread bench, ss_cold |
 | mismatch read, FAST access, slowest sample | 3.00 ns (2.78 to 3.00 ns) | 4.0 ns (own row) | extracted, mcread bench, 40 samples, ss_cold |
 | mismatch read, ECO access, slowest sample | 3.78 ns (3.57 to 3.78 ns) | 8.0 ns (own row) | extracted, mcread bench, 40 samples, ss_cold |
-| smallest sense-node split at SAE | 27.2 mV | | extracted, mcread bench, ss_cold |
+| smallest sense-node split at SAE, reads after 6 ns of CLK high | 27.2 mV | | extracted, mcread bench, ss_cold |
+
+A read of the other value that follows a read with CLK high cut to the least splits less.
 
 The offset bench drives the slice's own sense-enable chain and the bench's row driver on one column,
 and finds the bitline difference at which the decision flips by bisection. The mismatch read runs one
