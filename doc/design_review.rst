@@ -392,8 +392,8 @@ capacitors. The findings on ECO's transfer and window and on the chain's energy 
        supply current over the last 100 ns of 1 us of CLK high and of CLK low.
      - read: leakage 0.95 uA with CLK high and 0.90 uA with CLK low at ff_hot, 8.2 and 7.3 nA at tt (FAST); the datasheet gives leakage power at tt and ff_hot.
    * - W12
-     - The datasheet's smallest sense-node split named no read timing; a read of the other value after a
-       cut-short CLK high splits less.
+     - The least sense-node split named no read timing; reading the other value after a cut-short read
+       splits less.
      - minor
-     - The row names reads after 6 ns of CLK high.
-     - No bench runs that sequence.
+     - The datasheet row names reads after 6 ns CLK high.
+     - mcread, extracted, ss_cold; no bench runs the cut-short sequence.
