@@ -367,9 +367,9 @@ capacitors. The findings on ECO's transfer and window and on the chain's energy 
        halvings and 2.2 ns of CLK high with a 5 ns rerun of an undecided charge. mcread runs one
        column, vbstart a 40 ns step bound, rw reltol 2e-3 with chgtol 1e-15, and the fault
        startup_removed one vbstart run (vb_startup_ff_cold).
-     - Open. README: the last fresh-clone run took 1189 s and 120.9 CPU-minutes (1691 s and 163 before),
-       at the budget's edge, and the same benches vary by 11 to 20 % between runs; signoff/pending
-       (ci_time).
+     - Open. README: the last fresh-clone run took 631 s and 61 CPU-minutes, the run before it on the
+       same benches 1189 s and 120.9 (1691 s and 163 before the cuts), so the budget is not shown to hold
+       in every run; signoff/pending (ci_time).
    * - W8
      - A restore tap alone would leave the lines unprecharged after a write or when CLK falls before the
        tap.

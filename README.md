@@ -161,12 +161,12 @@ doc/plots/plots.py from the run folders of `signoff run signoff/mimsa.toml` (CI)
 The README's test command is `make test`, with build/venv/bin first on PATH.
 
 `.ci/run` builds everything from a clean tree, runs `make test` and prints signoff/pending. It ends
-SIGNOFF PASS for both configurations. The last run on a fresh clone with an empty HOME took 1189 s on
-8 cores and 120.9 CPU-minutes, against the budget of 20 minutes and 120 CPU-minutes. The two runs before
-it, on the same design with the offset bench, vbstart and mcread not yet cut down, took 1188 s with 122
-CPU-minutes and 1274 s with 131 CPU-minutes. The benches that those runs share unchanged (rw, read,
-model) took 11 to 20 % longer in one run than in another, so the machine moves the figure by that much,
-and the budget is not shown with margin. The largest shares of the last run were rw (32 CPU-minutes),
-read (24), offset (20), mcread (16) and model (15). On 2 cores the same work would take about an hour,
-within CI's 120 minutes. signoff/pending holds the stretch row hold_leak, which gates nothing, and two
+SIGNOFF PASS for both configurations. The last run on a fresh clone with an empty HOME took 631 s on
+8 cores and 61 CPU-minutes (/usr/bin/time), against the budget of 20 minutes and 120 CPU-minutes. The
+run before it, on the same benches and netlists, took 1189 s and 120.9 CPU-minutes; two runs before the
+offset bench, vbstart and mcread were cut down took 1188 s with 122 CPU-minutes and 1274 s with 131. The
+same work thus took from 61 to 121 CPU-minutes on this machine, and the budget is not shown to hold in
+every run. The largest shares of the 1189 s run were rw (32 CPU-minutes), read (24), offset (20), mcread
+(16) and model (15); the last run's shares were not recorded. On 2 cores the same work would take
+between about half an hour and an hour, within CI's 120 minutes. signoff/pending holds the stretch row hold_leak, which gates nothing, and two
 open budgets, core_energy and ci_time.
